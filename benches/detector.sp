@@ -1,0 +1,56 @@
+* Kagrel detector rise, whole macro in its package, detector mode
+.include cells/kagrel_core.spice
+.include cells/kagrel_top.spice
+.include package/kagrel_package.spice
+
+* TONE
+* available power into 50 ohm, stepped from -30 to -20 dBm between the two runs
+.param step=0
+.param pin_dbm={-30+10*step}
+.param emf={2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
+
+* SUPPLY AND PORTS
+Vdd supply 0 {vdd}
+Vtone tone 0 dc 0 sin(0 {emf} 2.44e9)
+Rsource tone port1 50
+Rload port2 0 50
+
+* MODE SELECTS
+* detector mode: sel_det and det_en high, sel_bias low, each through its kit buffer
+Vhigh high_in 0 {vdd}
+Rhigh high_in high_drv 100
+Vlow low_in 0 0
+Rlow low_in low_drv 100
+XBUFB low_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
+XBUFD high_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
+XBUFE high_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+
+X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
+XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+
+.control
+set num_threads=1
+save v(test_pin)
+
+* LOW LEVEL
+tran 5p 80n 0 5p
+meas tran low_early avg v(test_pin) from=60n to=70n
+meas tran low_late avg v(test_pin) from=70n to=80n
+let settle_low_mv = 1000*(low_late - low_early)
+set low_late = "$&low_late"
+set settle_low_mv = "$&settle_low_mv"
+
+* HIGH LEVEL
+alterparam step=1
+reset
+tran 5p 80n 0 5p
+meas tran high_early avg v(test_pin) from=60n to=70n
+meas tran high_late avg v(test_pin) from=70n to=80n
+let settle_high_mv = 1000*(high_late - high_early)
+let rise_mv = 1000*(high_late - $low_late)
+
+echo "rise_mv = $&rise_mv"
+echo "settle_low_mv = $settle_low_mv"
+echo "settle_high_mv = $&settle_high_mv"
+.endc
+.end

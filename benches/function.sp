@@ -1,0 +1,37 @@
+* Kagrel transient gain, whole macro on a -30 dBm 2.44 GHz tone, normal mode
+.include cells/kagrel_core.spice
+.include cells/kagrel_top.spice
+.include package/kagrel_package.spice
+
+* SUPPLY AND PORTS
+* 20 mV of source emf in 50 ohm is -30 dBm available
+Vdd supply 0 {vdd}
+Vsig sig 0 dc 0 sin(0 0.02 2.44e9)
+Rsource sig port1 50
+Rload port2 0 50
+
+* MODE SELECTS
+Vsel sel_in 0 0
+Rsel sel_in sel_drv 100
+XBUFB sel_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
+XBUFD sel_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
+XBUFE sel_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+
+X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
+XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+
+.control
+set num_threads=1
+save v(port2)
+tran 5p 30n 0 5p
+
+* WINDOWS
+* two windows of 20 periods each (8.197 ns) at the end of the run; their gains must agree
+meas tran vrms_early rms v(port2) from=13.607n to=21.803n
+meas tran vrms_late rms v(port2) from=21.803n to=30n
+let gain_db = 10*log10(vrms_late^2/50/1e-6)
+let settle_db = 20*log10(vrms_late/vrms_early)
+echo "gain_db = $&gain_db"
+echo "settle_db = $&settle_db"
+.endc
+.end

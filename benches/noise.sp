@@ -1,0 +1,31 @@
+* Kagrel noise figure at 2.44 GHz, whole macro in its package, normal mode
+.include cells/kagrel_core.spice
+.include cells/kagrel_top.spice
+.include package/kagrel_package.spice
+
+* SUPPLY AND PORTS
+* Both port resistors are noiseless, so the input-referred noise is the macro's alone and the
+* noise figure is referred to a 50 ohm source at 290 K whatever the corner's temperature.
+Vdd supply 0 {vdd}
+Vsig sig 0 dc 0 ac 1
+Rsource sig port1 50 noisy=0
+Rload port2 0 50 noisy=0
+
+* MODE SELECTS
+Vsel sel_in 0 0
+Rsel sel_in sel_drv 100
+XBUFB sel_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
+XBUFD sel_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
+XBUFE sel_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+
+X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
+XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+
+.control
+set num_threads=1
+noise v(port2) Vsig lin 1 2.44e9 2.44e9
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+echo "nf_db = $&nf_db"
+.endc
+.end

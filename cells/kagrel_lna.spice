@@ -1,0 +1,77 @@
+.subckt kagrel_lna gate src drain rf_out vdd vss
+
+* INPUT DEVICE
+* 90 fingers of 3 um at minimum length: 4.5 mA at about 0.8 V Vgs puts fT near 45 GHz,
+* and fingers under 4 um keep the gate resistance to a couple of ohms
+XM0 mid gate_int src vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=39.2 as=39.2 pd=104 ps=104
+
+* Cex lowers the gate Q so that most of the series inductance can sit off-chip at Q 30
+XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+* CASCODE
+* same width as M0 so the shared diffusion can be merged in layout
+XM1 drain cas mid vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=39.2 as=39.2 pd=104 ps=104
+* the gate bypass is kept small on purpose: 0.3 pF leaves M1's gate a little impedance
+* above the band, which kept Rollett K over 1 at ff_cold where 1.25 pF did not
+XRCAS vdd cas vss sky130_fd_pr__res_high_po W=0.69 L=4
+XCCAS cas vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+
+* TANK
+* Rd in parallel with the Q 8 spiral sets the drain resistance, and with it the gain,
+* because the tap itself must stay matched to 50 ohm
+XRD vdd drain vss sky130_fd_pr__res_high_po W=2 L=3
+XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=33 L=33
+
+* TAP BIAS
+* holds the tap at vdd/2 so the rf_out ESD diodes stay off over the whole swing
+XRTOP vdd rf_out vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRBOT rf_out vss vss sky130_fd_pr__res_high_po W=0.35 L=20
+
+* SUPPLY DECOUPLING
+* about 21 pF keeps vdd stiff against vss, which is the RF return of the tank and tap
+XCDEC1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC3 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC4 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC5 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC6 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC7 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC8 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC9 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC10 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC11 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCDEC12 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* SUPPLY SNUBBER
+* the decoupling rings with the four supply bonds near 1.1 GHz, which took Rollett K to 0.25;
+* 20 pF behind about 7 ohm (the bonds' characteristic impedance) damps that resonance
+XRSN1 vdd snub vss sky130_fd_pr__res_high_po W=20 L=0.5
+XRSN2 vdd snub vss sky130_fd_pr__res_high_po W=20 L=0.5
+XRSN3 vdd snub vss sky130_fd_pr__res_high_po W=20 L=0.5
+XRSN4 vdd snub vss sky130_fd_pr__res_high_po W=20 L=0.5
+XCSN1 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN2 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN3 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN4 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN5 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN6 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN7 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN8 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN9 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN10 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCSN11 snub vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* PARASITICS
+* M0 gate poly and contacts, which the device model and a capacitance-only extraction both
+* leave out: 960 ohm of poly per finger over 12 with both ends contacted, plus 75 ohm of
+* contacts, shared by 90 fingers
+RG gate gate_int 1.7
+* estimated wire loads
+CWGATE gate vss 20f
+CWSRC src vss 10f
+CWMID mid vss 10f
+CWDRAIN drain vss 25f
+CWTAP rf_out vss 15f
+
+.ends kagrel_lna

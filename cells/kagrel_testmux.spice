@@ -1,0 +1,37 @@
+.subckt kagrel_testmux vb det_out sel_bias sel_det test_pin vdd vss
+
+* COMPLEMENTS
+* minimum inverters, each drives one PMOS gate
+XIBN bias_b sel_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIBP bias_b sel_bias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIDN det_b sel_det vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIDP det_b sel_det vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NORMAL-MODE DECODE
+* NOR of the two selects; the series PMOS are doubled to balance the edges
+XNORN1 normal sel_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNORN2 normal sel_det vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNORP1 nor_mid sel_bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNORP2 normal sel_det nor_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BIAS GATE
+* vb already has about 10 kohm in series, so a few kohm here is enough at mid-rail
+XTBN vb sel_bias test_pin vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+XTBP vb bias_b test_pin vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+
+* DETECTOR GATE
+* a few hundred ohms into the 5 pF pin load, well below the follower's 1/gm
+XTDN det_out sel_det test_pin vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74
+XTDP det_out det_b test_pin vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
+
+* NORMAL-MODE PULL-DOWN
+* about 1 kohm, enough to hold the pin at vss against the meter
+XPD test_pin normal vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PARASITICS
+* estimated wire loads
+CWPIN test_pin vss 20f
+CWVB vb vss 5f
+CWDET det_out vss 5f
+
+.ends kagrel_testmux

@@ -1,0 +1,794 @@
+#!/usr/bin/env tclsh
+# The input match follows "A 5.3 mW, 2.4 GHz ESD Protected Low-Noise Amplifier
+# in a 0.13 um RFCMOS Technology", Section II, extended with the losses of every
+# part. The device noise follows T. H. Lee, "The Design of CMOS Radio-Frequency
+# Integrated Circuits", chapter on LNA design (channel and induced gate noise
+# with their correlation). vdd, vss, the bias node and the cascode gate are AC
+# grounds here.
+
+package require Tcl 8.6
+
+set boltzmann 1.380649e-23
+set reference_kelvin 290.0
+
+# COMPLEX ARITHMETIC
+proc cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc csub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+proc cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc cinv {a} { cdiv {1.0 0.0} $a }
+proc cabs2 {a} { expr {[lindex $a 0]**2 + [lindex $a 1]**2} }
+proc cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
+proc cscale {a k} { list [expr {[lindex $a 0]*$k}] [expr {[lindex $a 1]*$k}] }
+proc cparallel {a b} { cinv [cadd [cinv $a] [cinv $b]] }
+
+# LOSSY PARTS
+# A q of 0 means lossless.
+proc coil {inductance q w} {
+    set x [expr {$w*$inductance}]
+    list [expr {$q > 0 ? $x/$q : 0.0}] $x
+}
+proc capacitor {capacitance q w} {
+    set x [expr {-1.0/($w*$capacitance)}]
+    list [expr {$q > 0 ? -$x/$q : 0.0}] $x
+}
+
+# INPUT FILES
+proc read_values {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        regsub {#.*$} $line {} line
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$path:$number: cannot parse \"[string trim $line]\""
+        }
+        if {![string is double -strict $value]} {
+            error "$path:$number: $name is not a number (\"$value\")"
+        }
+        if {[dict exists $values $name]} {
+            error "$path:$number: $name is given twice"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    return $values
+}
+
+proc require_positive {values names source} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$source: $name is missing"
+        }
+        if {[dict get $values $name] <= 0} {
+            error "$source: $name must be positive (got [dict get $values $name])"
+        }
+    }
+}
+
+set parameter_names {
+    frequency source_resistance target_gain_db
+    pad_cap esd_cap bond_inductance bond_q gate_bond_length output_bond_length
+    source_bond_min_length source_bond_max_length source_bond_min_count source_bond_max_count
+    spiral_q board_coil_q board_cap_q dc_block
+    poly_sheet gate_finger_width gate_length gate_fingers gate_contact bias_resistor
+    noise_alpha gate_noise_ratio noise_correlation
+    total_gate_cap_min total_gate_cap_max gate_coil_max intermediate_min intermediate_max
+}
+set operating_point_names {gm cgg cgd gds gm1 gmb1 cd1 gd1 gamma_eff cesd_in gesd_in cesd_tap gesd_tap}
+
+# Cgs and Cgd come from the Y-parameters, because the BSIM operating-point
+# cgs is negative here and its cgd leaves out the overlap.
+proc device_values {op} {
+    set cgs [expr {[dict get $op cgg] - [dict get $op cgd]}]
+    if {$cgs <= 0} {
+        error "operating point: cgg is not larger than cgd"
+    }
+    dict set op cgs $cgs
+    return $op
+}
+
+# GATE RESISTANCE
+# Fingers are contacted at both ends, so each carries a twelfth of its squares.
+proc gate_resistance {sheet finger_width length fingers contact} {
+    expr {($sheet*$finger_width/(12.0*$length) + $contact)/$fingers}
+}
+
+# SOURCE BONDS
+proc source_bonds {ls parameters} {
+    set per_length [dict get $parameters bond_inductance]
+    set shortest [dict get $parameters source_bond_min_length]
+    set longest [dict get $parameters source_bond_max_length]
+    set fewest [expr {int([dict get $parameters source_bond_min_count])}]
+    set most [expr {int([dict get $parameters source_bond_max_count])}]
+    set least_ls [expr {$per_length*$shortest/$most}]
+    if {$ls < $least_ls} {
+        error [format "Ls of %.3f nH is shorter than the source bonds (%.3f nH)" \
+            [expr {$ls*1e9}] [expr {$least_ls*1e9}]]
+    }
+    for {set count $fewest} {$count <= $most} {incr count} {
+        set length [expr {$ls*$count/$per_length}]
+        if {$length >= $shortest && $length <= $longest} {
+            return [list $count $length]
+        }
+    }
+    error [format "Ls of %.3f nH is longer than the source bonds (%.3f nH)" \
+        [expr {$ls*1e9}] [expr {$per_length*$longest/$fewest*1e9}]]
+}
+
+# INTERMEDIATE RESISTANCE
+proc source_inductance {rint gm ct} { expr {double($rint)*$ct/$gm} }
+
+# Parallel resistance of a series R + jX
+proc parallel_resistance {r x} { expr {(double($r)*$r + double($x)*$x)/$r} }
+
+# LOSSLESS L-MATCH
+# Cm shunts the source, Lm is in series toward a load R + jX with R below Rs.
+proc lmatch {rs rload xload w} {
+    if {$rload >= $rs} {
+        error "L-match needs a load below $rs ohm (got $rload)"
+    }
+    set q [expr {sqrt(double($rs)/$rload - 1.0)}]
+    set cm [expr {$q/($w*$rs)}]
+    set xm [expr {-$rs*$q/(1.0 + $q*$q)}]
+    set lm [expr {(-$xload - $xm)/$w}]
+    if {$lm <= 0} {
+        error "L-match needs a negative Lm for a load reactance of $xload ohm"
+    }
+    list $cm $lm
+}
+
+# NODAL SOLVER
+# Elements:
+#   impedance NAME N1 N2 Z GROUP KELVIN
+#   admittance NAME N1 N2 Y GROUP KELVIN
+#   vccs NAME NP NN CP CN G       G*(v(CP)-v(CN)) leaves NP and enters NN
+#   device NAME D S G SID SIG C GROUP  channel noise D to S, gate noise into G from S
+# An empty GROUP makes a noiseless element. Node 0 is ground.
+proc node_index {nodes_var name} {
+    upvar $nodes_var nodes
+    if {$name eq "0"} { return -1 }
+    if {![dict exists $nodes $name]} {
+        dict set nodes $name [dict size $nodes]
+    }
+    dict get $nodes $name
+}
+
+proc stamp {matrix_var n i j value} {
+    upvar $matrix_var matrix
+    if {$i < 0 || $j < 0} return
+    set k [expr {$i*$n + $j}]
+    lset matrix $k [cadd [lindex $matrix $k] $value]
+}
+
+proc build_matrix {elements} {
+    set nodes [dict create]
+    foreach element $elements {
+        lassign $element kind name a b c d
+        switch $kind {
+            impedance - admittance { node_index nodes $a; node_index nodes $b }
+            vccs { foreach node [list $a $b $c $d] { node_index nodes $node } }
+            device { foreach node [list $a $b $c] { node_index nodes $node } }
+        }
+    }
+    set n [dict size $nodes]
+    set matrix [lrepeat [expr {$n*$n}] {0.0 0.0}]
+    foreach element $elements {
+        set kind [lindex $element 0]
+        if {$kind eq "impedance" || $kind eq "admittance"} {
+            lassign $element kind name a b value
+            set y [expr {$kind eq "impedance" ? [cinv $value] : $value}]
+            set i [node_index nodes $a]
+            set j [node_index nodes $b]
+            stamp matrix $n $i $i $y
+            stamp matrix $n $j $j $y
+            stamp matrix $n $i $j [cscale $y -1]
+            stamp matrix $n $j $i [cscale $y -1]
+        } elseif {$kind eq "vccs"} {
+            lassign $element kind name np nn cp cn g
+            set p [node_index nodes $np]
+            set m [node_index nodes $nn]
+            set cpi [node_index nodes $cp]
+            set cni [node_index nodes $cn]
+            stamp matrix $n $p $cpi [list $g 0.0]
+            stamp matrix $n $p $cni [list [expr {-$g}] 0.0]
+            stamp matrix $n $m $cpi [list [expr {-$g}] 0.0]
+            stamp matrix $n $m $cni [list $g 0.0]
+        }
+    }
+    list $nodes $n $matrix
+}
+
+# Gaussian elimination with partial pivoting; transpose solves the adjoint.
+proc solve_linear {n matrix rhs {transpose 0}} {
+    if {$transpose} {
+        set flipped {}
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                lappend flipped [lindex $matrix [expr {$j*$n + $i}]]
+            }
+        }
+        set matrix $flipped
+    }
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        set best [cabs2 [lindex $matrix [expr {$col*$n + $col}]]]
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set size [cabs2 [lindex $matrix [expr {$row*$n + $col}]]]
+            if {$size > $best} { set best $size; set pivot $row }
+        }
+        if {$best == 0} { error "singular network matrix" }
+        if {$pivot != $col} {
+            for {set j 0} {$j < $n} {incr j} {
+                set a [expr {$col*$n + $j}]
+                set b [expr {$pivot*$n + $j}]
+                set swap [lindex $matrix $a]
+                lset matrix $a [lindex $matrix $b]
+                lset matrix $b $swap
+            }
+            set swap [lindex $rhs $col]
+            lset rhs $col [lindex $rhs $pivot]
+            lset rhs $pivot $swap
+        }
+        set diagonal [lindex $matrix [expr {$col*$n + $col}]]
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set factor [cdiv [lindex $matrix [expr {$row*$n + $col}]] $diagonal]
+            if {[cabs2 $factor] == 0} continue
+            for {set j $col} {$j < $n} {incr j} {
+                set k [expr {$row*$n + $j}]
+                lset matrix $k [csub [lindex $matrix $k] [cmul $factor [lindex $matrix [expr {$col*$n + $j}]]]]
+            }
+            lset rhs $row [csub [lindex $rhs $row] [cmul $factor [lindex $rhs $col]]]
+        }
+    }
+    set solution [lrepeat $n {0.0 0.0}]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rhs $row]
+        for {set j [expr {$row + 1}]} {$j < $n} {incr j} {
+            set sum [csub $sum [cmul [lindex $matrix [expr {$row*$n + $j}]] [lindex $solution $j]]]
+        }
+        lset solution $row [cdiv $sum [lindex $matrix [expr {$row*$n + $row}]]]
+    }
+    return $solution
+}
+
+proc value_or {values key default} {
+    if {[dict exists $values $key]} { return [dict get $values $key] }
+    return $default
+}
+
+proc node_value {nodes vector name} {
+    if {$name eq "0"} { return {0.0 0.0} }
+    lindex $vector [dict get $nodes $name]
+}
+
+# Voltage at every node for 1 A into node "into"
+proc drive {elements into} {
+    lassign [build_matrix $elements] nodes n matrix
+    set rhs [lrepeat $n {0.0 0.0}]
+    lset rhs [dict get $nodes $into] {1.0 0.0}
+    list $nodes [solve_linear $n $matrix $rhs]
+}
+
+# NOISE
+# Output noise of every source at node "output", summed by group.
+proc output_noise {elements output} {
+    global boltzmann
+    lassign [build_matrix $elements] nodes n matrix
+    set rhs [lrepeat $n {0.0 0.0}]
+    lset rhs [dict get $nodes $output] {1.0 0.0}
+    set adjoint [solve_linear $n $matrix $rhs 1]
+    set groups [dict create]
+    foreach element $elements {
+        set kind [lindex $element 0]
+        if {$kind eq "impedance" || $kind eq "admittance"} {
+            lassign $element kind name a b value group kelvin
+            if {$group eq ""} continue
+            set gain [cabs2 [csub [node_value $nodes $adjoint $b] [node_value $nodes $adjoint $a]]]
+            if {$kind eq "impedance"} {
+                set density [expr {4*$boltzmann*$kelvin*[lindex $value 0]/[cabs2 $value]}]
+            } else {
+                set density [expr {4*$boltzmann*$kelvin*[lindex $value 0]}]
+            }
+            dict set groups $group [expr {[value_or $groups $group 0.0] + $gain*$density}]
+        } elseif {$kind eq "device"} {
+            lassign $element kind name d s g sid sig correlation group
+            set channel [csub [node_value $nodes $adjoint $s] [node_value $nodes $adjoint $d]]
+            set gate [csub [node_value $nodes $adjoint $g] [node_value $nodes $adjoint $s]]
+            set cross [cscale [cmul [cmul $gate [cconj $channel]] $correlation] [expr {sqrt($sid*$sig)}]]
+            dict set groups channel [expr {[cabs2 $channel]*$sid}]
+            dict set groups induced_gate [expr {[cabs2 $gate]*$sig}]
+            dict set groups correlation [expr {2*[lindex $cross 0]}]
+        }
+    }
+    return $groups
+}
+
+# Noise density of the channel and of the induced gate current
+proc device_noise {op parameters kelvin} {
+    global boltzmann
+    set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
+    set gm [dict get $op gm]
+    set alpha [dict get $parameters noise_alpha]
+    set gamma_eff [dict get $op gamma_eff]
+    set sid [expr {4*$boltzmann*$kelvin*$gamma_eff*$gm}]
+    set sig [expr {4*$boltzmann*$kelvin*[dict get $parameters gate_noise_ratio]*$gamma_eff \
+        *$alpha*$alpha*($w*[dict get $op cgs])**2/(5*$gm)}]
+    list $sid $sig [list 0.0 [dict get $parameters noise_correlation]]
+}
+
+# NETWORK
+# design holds cex lg ls_count ls_length lm cm and, for the full network,
+# ld rd c1 c2. Without ld the drain is held by a noiseless 1 ohm so that the
+# input part alone can be ranked.
+proc network {parameters op design} {
+    global reference_kelvin
+    set f [dict get $parameters frequency]
+    set w [expr {2*acos(-1)*$f}]
+    set kelvin [expr {[dict get $parameters temperature] + 273.15}]
+    set rs [dict get $parameters source_resistance]
+    set bond_l [dict get $parameters bond_inductance]
+    set bond_q [dict get $parameters bond_q]
+    set board_cap_q [dict get $parameters board_cap_q]
+    set spiral_q [dict get $parameters spiral_q]
+    set rg [gate_resistance [dict get $parameters poly_sheet] [dict get $parameters gate_finger_width] \
+        [dict get $parameters gate_length] [dict get $parameters gate_fingers] [dict get $parameters gate_contact]]
+    set esd_c [dict get $parameters esd_cap]
+    set esd_in [list [expr {$esd_c*[dict get $op gesd_in]/[dict get $op cesd_in]}] \
+        [expr {$w*($esd_c*[dict get $op cesd_in]/[dict get $op cesd_tt_in])}]]
+    set esd_tap [list [expr {$esd_c*[dict get $op gesd_tap]/[dict get $op cesd_tap]}] \
+        [expr {$w*($esd_c*[dict get $op cesd_tap]/[dict get $op cesd_tt_tap])}]]
+    set pad [list 0.0 [expr {$w*[dict get $parameters pad_cap]}]]
+
+    # source and board match
+    set elements {}
+    lappend elements [list admittance source in 0 [list [expr {1.0/$rs}] 0.0] source $reference_kelvin]
+    lappend elements [list impedance cdc_in in b [capacitor [dict get $parameters dc_block] $board_cap_q $w] source_network $kelvin]
+    lappend elements [list impedance cm b 0 [capacitor [dict get $design cm] $board_cap_q $w] source_network $kelvin]
+    lappend elements [list impedance lm b p [coil [dict get $design lm] [dict get $parameters board_coil_q] $w] source_network $kelvin]
+
+    # gate bond, pad, ESD, spiral
+    lappend elements [list impedance gate_bond p rf_in [coil [expr {$bond_l*[dict get $parameters gate_bond_length]}] $bond_q $w] bonds $kelvin]
+    lappend elements [list admittance pad_in rf_in 0 $pad {} $kelvin]
+    lappend elements [list admittance esd_in rf_in 0 $esd_in pad_esd $kelvin]
+    if {[dict get $design lg] > 0} {
+        lappend elements [list impedance lg rf_in gate [coil [dict get $design lg] $spiral_q $w] lg $kelvin]
+    } else {
+        lappend elements [list impedance lg rf_in gate {1e-9 0.0} {} $kelvin]
+    }
+
+    # gate node, input device, source bonds
+    lappend elements [list admittance rb gate 0 [list [expr {1.0/[dict get $parameters bias_resistor]}] 0.0] rb $kelvin]
+    lappend elements [list impedance rg gate g0 [list $rg 0.0] gate_resistance $kelvin]
+    lappend elements [list admittance cex g0 src [list 0.0 [expr {$w*[dict get $design cex]}]] {} $kelvin]
+    lappend elements [list admittance cgs g0 src [list 0.0 [expr {$w*[dict get $op cgs]}]] {} $kelvin]
+    lappend elements [list admittance cgd g0 x [list 0.0 [expr {$w*[dict get $op cgd]}]] {} $kelvin]
+    lappend elements [list vccs gm x src g0 src [dict get $op gm]]
+    lappend elements [list admittance gds x src [list [dict get $op gds] 0.0] {} $kelvin]
+    lassign [device_noise $op $parameters $kelvin] sid sig correlation
+    lappend elements [list device m0 x src g0 $sid $sig $correlation device]
+    set ls [expr {$bond_l*[dict get $design ls_length]/[dict get $design ls_count]}]
+    lappend elements [list impedance ls src 0 [coil $ls $bond_q $w] bonds $kelvin]
+
+    # cascode, noiseless: its gate is AC ground and its body is at vss
+    lappend elements [list vccs m1 drain x 0 x [expr {[dict get $op gm1] + [dict get $op gmb1]}]]
+    lappend elements [list admittance cascode_out drain 0 [list [dict get $op gd1] [expr {$w*[dict get $op cd1]}]] {} $kelvin]
+
+    if {![dict exists $design ld]} {
+        lappend elements [list admittance drain_hold drain 0 {1.0 0.0} {} $kelvin]
+        return $elements
+    }
+
+    # tank, tap and output
+    lappend elements [list impedance ld drain 0 [coil [dict get $design ld] $spiral_q $w] tank $kelvin]
+    lappend elements [list admittance rd drain 0 [list [expr {1.0/[dict get $design rd]}] 0.0] tank $kelvin]
+    lappend elements [list admittance c1 drain tap [list 0.0 [expr {$w*[dict get $design c1]}]] {} $kelvin]
+    lappend elements [list admittance c2 tap 0 [list 0.0 [expr {$w*[dict get $design c2]}]] {} $kelvin]
+    lappend elements [list admittance pad_tap tap 0 $pad {} $kelvin]
+    lappend elements [list admittance esd_tap tap 0 $esd_tap pad_esd $kelvin]
+    lappend elements [list impedance output_bond tap q [coil [expr {$bond_l*[dict get $parameters output_bond_length]}] $bond_q $w] bonds $kelvin]
+    lappend elements [list impedance cdc_out q out [capacitor [dict get $parameters dc_block] $board_cap_q $w] tank $kelvin]
+    lappend elements [list admittance load out 0 [list [expr {1.0/$rs}] 0.0] {} $kelvin]
+    return $elements
+}
+
+# Impedance into the gate branch (Rg, M0, Cex, Ls), without Rb
+proc gate_branch_impedance {parameters op design} {
+    set elements {}
+    foreach element [network $parameters $op $design] {
+        if {[lindex $element 1] in {rg cex cgs cgd gm gds ls m1 cascode_out drain_hold}} {
+            lappend elements $element
+        }
+    }
+    lassign [drive $elements gate] nodes voltages
+    node_value $nodes $voltages gate
+}
+
+proc port_figures {parameters elements} {
+    set rs [dict get $parameters source_resistance]
+    lassign [drive $elements in] nodes voltages
+    set total [node_value $nodes $voltages in]
+    set zin [cinv [csub [cinv $total] [list [expr {1.0/$rs}] 0.0]]]
+    set s11 [cdiv [csub $zin [list $rs 0.0]] [cadd $zin [list $rs 0.0]]]
+    set figures [dict create zin $zin s11 $s11]
+    if {[dict exists $nodes out]} {
+        dict set figures s21 [cscale [node_value $nodes $voltages out] [expr {2.0/$rs}]]
+    } else {
+        dict set figures drain_current [cscale [node_value $nodes $voltages drain] [expr {1.0/$rs}]]
+    }
+    return $figures
+}
+
+proc noise_factor {elements output} {
+    set groups [output_noise $elements $output]
+    set source [dict get $groups source]
+    set terms [dict create]
+    set factor 1.0
+    dict for {group power} $groups {
+        if {$group eq "source"} continue
+        dict set terms $group [expr {$power/$source}]
+        set factor [expr {$factor + $power/$source}]
+    }
+    list $factor $terms
+}
+
+# INPUT MATCH
+# Impedance that the board sees at node p, toward the chip
+proc chip_impedance {parameters op design} {
+    set elements {}
+    foreach element [network $parameters $op [dict merge $design {lm 1e-9 cm 1e-12}]] {
+        if {[lindex $element 1] ni {source cdc_in cm lm}} {
+            lappend elements $element
+        }
+    }
+    lassign [drive $elements p] nodes voltages
+    node_value $nodes $voltages p
+}
+
+proc board_input {parameters chip cm lm} {
+    set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
+    set zcm [capacitor $cm [dict get $parameters board_cap_q] $w]
+    set zlm [coil $lm [dict get $parameters board_coil_q] $w]
+    set zdc [capacitor [dict get $parameters dc_block] [dict get $parameters board_cap_q] $w]
+    cadd $zdc [cparallel $zcm [cadd $zlm $chip]]
+}
+
+# Lossy match by Newton's method in log(Cm), log(Lm), started from the
+# lossless L-match of Section II (equation 2).
+proc solve_match {parameters chip} {
+    set rs [dict get $parameters source_resistance]
+    set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
+    set xdc [lindex [capacitor [dict get $parameters dc_block] 0 $w] 1]
+    lassign [lmatch $rs [lindex $chip 0] [lindex $chip 1] $w] cm lm
+    set u [list [expr {log($cm)}] [expr {log($lm)}]]
+    for {set step 0} {$step < 40} {incr step} {
+        lassign $u a b
+        set error [csub [board_input $parameters $chip [expr {exp($a)}] [expr {exp($b)}]] [list $rs 0.0]]
+        if {sqrt([cabs2 $error]) < 1e-9*$rs} {
+            return [list [expr {exp($a)}] [expr {exp($b)}]]
+        }
+        set da [csub [board_input $parameters $chip [expr {exp($a + 1e-6)}] [expr {exp($b)}]] [list $rs 0.0]]
+        set db [csub [board_input $parameters $chip [expr {exp($a)}] [expr {exp($b + 1e-6)}]] [list $rs 0.0]]
+        set j11 [expr {([lindex $da 0] - [lindex $error 0])/1e-6}]
+        set j21 [expr {([lindex $da 1] - [lindex $error 1])/1e-6}]
+        set j12 [expr {([lindex $db 0] - [lindex $error 0])/1e-6}]
+        set j22 [expr {([lindex $db 1] - [lindex $error 1])/1e-6}]
+        set det [expr {$j11*$j22 - $j12*$j21}]
+        if {$det == 0} break
+        set step_a [expr {-($j22*[lindex $error 0] - $j12*[lindex $error 1])/$det}]
+        set step_b [expr {-(-$j21*[lindex $error 0] + $j11*[lindex $error 1])/$det}]
+        set largest [expr {max(abs($step_a), abs($step_b))}]
+        if {$largest > 0.5} {
+            set step_a [expr {$step_a*0.5/$largest}]
+            set step_b [expr {$step_b*0.5/$largest}]
+        }
+        set u [list [expr {$a + $step_a}] [expr {$b + $step_b}]]
+    }
+    error "input match did not converge"
+}
+
+# One candidate of the search: returns the design and its input noise factor.
+proc input_candidate {parameters op ct lg rint} {
+    set cex [expr {$ct - [dict get $op cgs]}]
+    if {$cex <= 0} { error "Cgs alone exceeds Cgs+Cex of [expr {$ct*1e12}] pF" }
+    set ls [source_inductance $rint [dict get $op gm] $ct]
+    lassign [source_bonds $ls $parameters] count length
+    set design [dict create cex $cex lg $lg ls_count $count ls_length $length rint $rint]
+    lassign [solve_match $parameters [chip_impedance $parameters $op $design]] cm lm
+    dict set design cm $cm
+    dict set design lm $lm
+    lassign [noise_factor [network $parameters $op $design] drain] factor terms
+    list $design $factor
+}
+
+proc grid {low high count} {
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend points [expr {$count == 1 ? $low : $low + ($high - $low)*$i/($count - 1.0)}]
+    }
+    return $points
+}
+
+# Coarse grid, then a finer grid around the best point. Candidates whose Ls
+# no bond set can build, or whose match fails, drop out.
+proc search_input {parameters op} {
+    set ct_low [dict get $parameters total_gate_cap_min]
+    set ct_high [dict get $parameters total_gate_cap_max]
+    set lg_high [dict get $parameters gate_coil_max]
+    set r_low [dict get $parameters intermediate_min]
+    set r_high [dict get $parameters intermediate_max]
+    set best {}
+    set best_factor Inf
+    set first_refusal ""
+    set windows [list [list $ct_low $ct_high 7 0 $lg_high 5 $r_low $r_high 7]]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        lassign [lindex $windows end] c0 c1 cn l0 l1 ln r0 r1 rn
+        foreach ct [grid $c0 $c1 $cn] {
+            foreach lg [grid $l0 $l1 $ln] {
+                foreach rint [grid $r0 $r1 $rn] {
+                    if {[catch {input_candidate $parameters $op $ct $lg $rint} result]} {
+                        if {$first_refusal eq "" && [string match "Ls of*shorter*" $result]} {
+                            set first_refusal $result
+                        }
+                        continue
+                    }
+                    lassign $result design factor
+                    if {$factor < $best_factor} {
+                        set best_factor $factor
+                        set best [list $design $ct]
+                    }
+                }
+            }
+        }
+        if {$best eq ""} break
+        lassign $best design ct
+        set lg [dict get $design lg]
+        set rint [dict get $design rint]
+        set dc [expr {($ct_high - $ct_low)/6.0}]
+        set dl [expr {$lg_high/4.0}]
+        set dr [expr {($r_high - $r_low)/6.0}]
+        lappend windows [list [expr {max($ct_low, $ct - $dc)}] [expr {min($ct_high, $ct + $dc)}] 5 \
+            [expr {max(0.0, $lg - $dl)}] [expr {min($lg_high, $lg + $dl)}] 5 \
+            [expr {max($r_low, $rint - $dr)}] [expr {min($r_high, $rint + $dr)}] 5]
+    }
+    if {$best eq ""} {
+        if {$first_refusal ne ""} {
+            # every Ls in the window was too short, so the longest one is reported
+            set longest [source_inductance $r_high [dict get $op gm] $ct_high]
+            source_bonds $longest $parameters
+        }
+        error "no input design in the search window can be matched"
+    }
+    lindex $best 0
+}
+
+# DRAIN TANK
+# Ld resonates with four times the cascode's drain capacitance, so the corner
+# spread of that capacitance moves the tank by about 1 percent. Rd, C1 and C2
+# are then solved for a 50 ohm output and the target gain.
+proc tank_figures {parameters op design} {
+    set elements [network $parameters $op $design]
+    set rs [dict get $parameters source_resistance]
+    lassign [drive $elements out] nodes voltages
+    set total [node_value $nodes $voltages out]
+    set zout [cinv [csub [cinv $total] [list [expr {1.0/$rs}] 0.0]]]
+    set gain [port_figures $parameters $elements]
+    list $zout [expr {10*log10([cabs2 [dict get $gain s21]])}]
+}
+
+proc solve_tank {parameters op design} {
+    set rs [dict get $parameters source_resistance]
+    set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
+    set target [dict get $parameters target_gain_db]
+    set cd1 [dict get $op cd1]
+    set ld [expr {1.0/($w*$w*4*$cd1)}]
+
+    # starting point from the lossless tapped-C relations
+    set transfer [dict get [port_figures $parameters [network $parameters $op $design]] drain_current]
+    set transconductance [expr {sqrt([cabs2 $transfer])}]
+    set own [expr {10**($target/10.0)/($transconductance**2*$rs)}]
+    set coil_parallel [expr {$w*$ld*[dict get $parameters spiral_q]}]
+    set rest [expr {1.0/$own - 1.0/$coil_parallel - [dict get $op gd1]}]
+    if {$rest <= 0} {
+        error [format "target gain of %.1f dB needs more than the coil and cascode allow" $target]
+    }
+    set ratio [expr {sqrt($own/$rs)}]
+    if {$ratio <= 1.05} {
+        error "tank resistance of $own ohm is too low for a capacitive tap"
+    }
+    set c1 [expr {3*$cd1*$ratio/($ratio - 1)}]
+    set tap_fixed [expr {[dict get $parameters pad_cap] + [dict get $parameters esd_cap]}]
+    set c2 [expr {max(($ratio - 1)*$c1 - $tap_fixed, 0.2*$c1)}]
+    set u [list [expr {log(1.0/$rest)}] [expr {log($c1)}] [expr {log($c2)}]]
+    dict set design ld $ld
+
+    for {set step 0} {$step < 60} {incr step} {
+        set residual [tank_residual $parameters $op $design $u]
+        set size [expr {abs([lindex $residual 0])/$rs + abs([lindex $residual 1])/$rs + abs([lindex $residual 2])}]
+        if {$size < 1e-9} {
+            lassign $u a b c
+            return [dict merge $design [dict create rd [expr {exp($a)}] c1 [expr {exp($b)}] c2 [expr {exp($c)}]]]
+        }
+        set jacobian {}
+        for {set k 0} {$k < 3} {incr k} {
+            set moved [lreplace $u $k $k [expr {[lindex $u $k] + 1e-6}]]
+            set shifted [tank_residual $parameters $op $design $moved]
+            set column {}
+            foreach r0 $residual r1 $shifted { lappend column [expr {($r1 - $r0)/1e-6}] }
+            lappend jacobian $column
+        }
+        set delta [solve_real3 $jacobian [lmap r $residual {expr {-$r}}]]
+        set largest [expr {max(abs([lindex $delta 0]), abs([lindex $delta 1]), abs([lindex $delta 2]))}]
+        if {$largest > 0.3} { set delta [lmap d $delta {expr {$d*0.3/$largest}}] }
+        set u [lmap x $u d $delta {expr {$x + $d}}]
+    }
+    error "drain tank did not converge for a gain of $target dB"
+}
+
+proc tank_residual {parameters op design u} {
+    lassign $u a b c
+    set trial [dict merge $design [dict create rd [expr {exp($a)}] c1 [expr {exp($b)}] c2 [expr {exp($c)}]]]
+    lassign [tank_figures $parameters $op $trial] zout gain
+    list [expr {[lindex $zout 0] - [dict get $parameters source_resistance]}] [lindex $zout 1] \
+        [expr {$gain - [dict get $parameters target_gain_db]}]
+}
+
+# Cramer's rule; columns holds the three Jacobian columns
+proc solve_real3 {columns rhs} {
+    set det [determinant3 $columns]
+    if {$det == 0} { error "drain tank Jacobian is singular" }
+    set result {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend result [expr {[determinant3 [lreplace $columns $k $k $rhs]]/$det}]
+    }
+    return $result
+}
+
+proc determinant3 {columns} {
+    lassign $columns c0 c1 c2
+    lassign $c0 a d g
+    lassign $c1 b e h
+    lassign $c2 c f i
+    expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}
+}
+
+# SOURCE SIDE AT THE GATE NODE
+proc gate_source_impedance {parameters op design} {
+    set elements {}
+    foreach element [network $parameters $op $design] {
+        if {[lindex $element 1] in {source cdc_in cm lm gate_bond pad_in esd_in lg}} {
+            lappend elements $element
+        }
+    }
+    lassign [drive $elements gate] nodes voltages
+    node_value $nodes $voltages gate
+}
+
+# REPORT
+proc show {name value} { puts [format "%s = %.6g" $name $value] }
+
+proc db20 {value} { expr {10*log10([cabs2 $value])} }
+
+proc main {arguments} {
+    global parameter_names operating_point_names
+    if {[llength $arguments] < 2} {
+        error "usage: kagrel_sizing.tcl PARAMS tt=OPFILE ?ss_hot=OPFILE? ?ff_cold=OPFILE?"
+    }
+    set parameters [read_values [lindex $arguments 0]]
+    require_positive $parameters $parameter_names [lindex $arguments 0]
+    if {[dict exists $parameters temperature] == 0} {
+        error "[lindex $arguments 0]: temperature is missing"
+    }
+    set corners [dict create]
+    foreach argument [lrange $arguments 1 end] {
+        if {![regexp {^(tt|ss_hot|ff_cold)=(.+)$} $argument -> corner path]} {
+            error "expected CORNER=OPFILE with corner tt, ss_hot or ff_cold, got \"$argument\""
+        }
+        set op [read_values $path]
+        require_positive $op $operating_point_names $path
+        dict set corners $corner [device_values $op]
+    }
+    if {![dict exists $corners tt]} {
+        error "the tt operating point is missing"
+    }
+    foreach corner [dict keys $corners] {
+        dict set corners $corner cesd_tt_in [dict get $corners tt cesd_in]
+        dict set corners $corner cesd_tt_tap [dict get $corners tt cesd_tap]
+    }
+    set op [dict get $corners tt]
+    set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
+
+    # design
+    set design [search_input $parameters $op]
+    set design [solve_tank $parameters $op $design]
+    set elements [network $parameters $op $design]
+    set ports [port_figures $parameters $elements]
+    lassign [noise_factor $elements out] factor terms
+    set zgate [gate_branch_impedance $parameters $op $design]
+    set zsource [gate_source_impedance $parameters $op $design]
+    set rp [parallel_resistance [lindex $zsource 0] [lindex $zsource 1]]
+    set rb [dict get $parameters bias_resistor]
+    set ct [expr {[dict get $op cgs] + [dict get $design cex]}]
+    set rg [gate_resistance [dict get $parameters poly_sheet] [dict get $parameters gate_finger_width] \
+        [dict get $parameters gate_length] [dict get $parameters gate_fingers] [dict get $parameters gate_contact]]
+    lassign [tank_figures $parameters $op $design] zout
+
+    # device at tt
+    foreach name {gm cgs cgd gds gm1 gmb1 cd1 gd1 gamma_eff} {
+        show device_$name [dict get $op $name]
+    }
+    lassign [device_noise $op $parameters [expr {[dict get $parameters temperature] + 273.15}]] sid sig
+    show channel_noise_density $sid
+    show gate_noise_density $sig
+    show gate_resistance $rg
+
+    # input network
+    show cex [dict get $design cex]
+    show total_gate_cap $ct
+    show lg [dict get $design lg]
+    show intermediate_resistance [dict get $design rint]
+    show ls [expr {[dict get $parameters bond_inductance]*[dict get $design ls_length]/[dict get $design ls_count]}]
+    show source_bond_count [dict get $design ls_count]
+    show source_bond_length [dict get $design ls_length]
+    show lm [dict get $design lm]
+    show cm [dict get $design cm]
+    show cdc_in [dict get $parameters dc_block]
+    show zin_gate_re [lindex $zgate 0]
+    show zin_gate_im [lindex $zgate 1]
+    show rp_gate $rp
+    show rb $rb
+    show rb_over_rp [expr {$rb/$rp}]
+
+    # drain tank
+    show ld [dict get $design ld]
+    show rd [dict get $design rd]
+    show c1 [dict get $design c1]
+    show c2 [dict get $design c2]
+    show cdc_out [dict get $parameters dc_block]
+
+    # noise factor terms
+    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation tank} {
+        show noise_$group [value_or $terms $group 0.0]
+    }
+    show rb_estimate [expr {$rp/$rb*([dict get $parameters temperature] + 273.15)/290.0}]
+    show noise_factor $factor
+    show nf_db [expr {10*log10($factor)}]
+
+    # ports at tt
+    show s11_db [db20 [dict get $ports s11]]
+    show s21_db [db20 [dict get $ports s21]]
+    show s22_db [db20 [cdiv [csub $zout {50.0 0.0}] [cadd $zout {50.0 0.0}]]]
+
+    # corners with the tt match
+    foreach corner {ss_hot ff_cold} {
+        if {![dict exists $corners $corner]} continue
+        set corner_ports [port_figures $parameters [network $parameters [dict get $corners $corner] $design]]
+        show s11_${corner}_db [db20 [dict get $corner_ports s11]]
+        show s21_${corner}_db [db20 [dict get $corner_ports s21]]
+    }
+
+    if {$rb < 50*$rp} {
+        error [format "Rb of %.0f ohm is below 50 times Rp (%.0f ohm)" $rb $rp]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "kagrel_sizing: $message"
+        exit 1
+    }
+}

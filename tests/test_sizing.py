@@ -1,0 +1,147 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "sizing" / "kagrel_sizing.tcl"
+PARAMS = ROOT / "sizing" / "params.txt"
+CASES = ROOT / "tests" / "cases"
+OPERATING_POINTS = {corner: CASES / f"sizing_op_{corner}.txt" for corner in ("tt", "ss_hot", "ff_cold")}
+
+HAND_CASES = sorted(CASES.glob("sizing_*.tcl"))
+FAILING_CASES = sorted(path for path in CASES.glob("sizing_*.txt") if "expect failure" in path.read_text())
+
+
+def read_values(text):
+    values = {}
+    for line in text.splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            name, value = (part.strip() for part in line.split("=", 1))
+            values[name] = float(value)
+    return values
+
+
+def run_script(params=PARAMS, **corners):
+    arguments = ["tclsh", str(SCRIPT), str(params)]
+    arguments += [f"{corner}={path}" for corner, path in corners.items()]
+    return subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+
+
+# HAND-WORKED CASES
+@pytest.mark.parametrize("case", HAND_CASES, ids=lambda path: path.stem)
+def test_hand_case(case):
+    expected = re.findall(r"^#\s*expect\s+(\w+)\s*=\s*(\S+)\s+rel\s+(\S+)\s*$", case.read_text(), re.M)
+    assert expected, f"{case.name} has no expect lines"
+    done = subprocess.run(["tclsh", str(case)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    found = read_values(done.stdout)
+    for name, value, tolerance in expected:
+        assert name in found, f"{case.name}: {name} not printed"
+        assert found[name] == pytest.approx(float(value), rel=float(tolerance), abs=1e-30), name
+
+
+# REFUSED INPUTS
+@pytest.mark.parametrize("case", FAILING_CASES, ids=lambda path: path.stem)
+def test_refused_operating_point(case):
+    message = re.search(r"^#\s*expect failure:\s*(.+?)\s*$", case.read_text(), re.M).group(1)
+    done = run_script(tt=case)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def edited_params(tmp_path, name, line):
+    text = PARAMS.read_text()
+    pattern = re.compile(rf"^{name}\s*=.*$", re.M)
+    assert pattern.search(text), name
+    path = tmp_path / "params.txt"
+    path.write_text(pattern.sub(line, text))
+    return path
+
+
+@pytest.mark.parametrize("name,line,message", [
+    ("bias_resistor", "", "bias_resistor is missing"),
+    ("pad_cap", "pad_cap = -100e-15", "pad_cap must be positive"),
+    ("spiral_q", "spiral_q = 0", "spiral_q must be positive"),
+    ("bond_q", "bond_q = thirty", "bond_q is not a number"),
+])
+def test_refused_parameter(tmp_path, name, line, message):
+    done = run_script(edited_params(tmp_path, name, line), tt=OPERATING_POINTS["tt"])
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
+def test_missing_files_and_corners(tmp_path):
+    assert run_script(tt=tmp_path / "absent.txt").returncode != 0
+    assert run_script(ss_hot=OPERATING_POINTS["ss_hot"]).returncode != 0
+    done = run_script(tt=OPERATING_POINTS["tt"], nokit=OPERATING_POINTS["tt"])
+    assert done.returncode != 0 and "corner" in done.stderr
+
+
+def test_low_bias_resistor_refused(tmp_path):
+    done = run_script(edited_params(tmp_path, "bias_resistor", "bias_resistor = 5e3"), tt=OPERATING_POINTS["tt"])
+    assert done.returncode != 0
+    assert "below 50 times Rp" in done.stderr
+
+
+# WHOLE RUN ON THE TYPED OPERATING POINTS
+@pytest.fixture(scope="module")
+def printed():
+    done = run_script(**OPERATING_POINTS)
+    assert done.returncode == 0, done.stderr
+    return read_values(done.stdout)
+
+
+def test_design_inside_windows(printed):
+    params = read_values(PARAMS.read_text())
+    assert params["total_gate_cap_min"] * 0.999 <= printed["total_gate_cap"] <= params["total_gate_cap_max"] * 1.001
+    assert 0 <= printed["lg"] <= params["gate_coil_max"]
+    assert params["intermediate_min"] <= printed["intermediate_resistance"] <= params["intermediate_max"]
+    assert printed["source_bond_count"] in (2, 3)
+    assert params["source_bond_min_length"] <= printed["source_bond_length"] <= params["source_bond_max_length"]
+    for name in ("lm", "cm", "ld", "rd", "c1", "c2"):
+        assert printed[name] > 0, name
+
+
+def test_design_relations(printed):
+    # Ls = Rint*Ct/gm, and Ls is the bonds in parallel at 1 nH/mm
+    ls = printed["intermediate_resistance"] * printed["total_gate_cap"] / printed["device_gm"]
+    assert printed["ls"] == pytest.approx(ls, rel=1e-4)
+    assert printed["ls"] == pytest.approx(1e-6 * printed["source_bond_length"] / printed["source_bond_count"], rel=1e-4)
+    assert printed["total_gate_cap"] == pytest.approx(printed["cex"] + printed["device_cgs"], rel=1e-4)
+    assert printed["gate_resistance"] == pytest.approx(155 / 90, rel=1e-4)
+
+
+def test_match_gain_and_rb(printed):
+    assert printed["s11_db"] < -40
+    assert printed["s22_db"] < -40
+    assert printed["s21_db"] == pytest.approx(16, abs=0.01)
+    assert printed["rb_over_rp"] >= 50
+    assert printed["rb_over_rp"] == pytest.approx(printed["rb"] / printed["rp_gate"], rel=1e-4)
+    # Rp/Rb, scaled by T/290, against the network's own Rb term
+    assert printed["noise_rb"] == pytest.approx(printed["rb_estimate"], rel=0.3)
+
+
+def test_noise_terms_add_up(printed):
+    terms = ("source_network", "bonds", "pad_esd", "lg", "rb", "gate_resistance",
+             "channel", "induced_gate", "correlation", "tank")
+    total = 1 + sum(printed[f"noise_{term}"] for term in terms)
+    assert printed["noise_factor"] == pytest.approx(total, rel=1e-4)
+    assert printed["nf_db"] == pytest.approx(10 * __import__("math").log10(total), abs=1e-4)
+    for term in terms:
+        if term != "correlation":
+            assert printed[f"noise_{term}"] >= 0, term
+
+
+def test_corner_figures_printed(printed):
+    for corner in ("ss_hot", "ff_cold"):
+        assert printed[f"s11_{corner}_db"] < -10
+        assert f"s21_{corner}_db" in printed
+
+
+def test_search_is_repeatable():
+    first = run_script(**OPERATING_POINTS).stdout
+    assert first and first == run_script(**OPERATING_POINTS).stdout
