@@ -2,7 +2,7 @@
 
 * REFERENCE
 * two of M0's 3 um fingers, so M0 runs at 45 times iref
-XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=6.58
+XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=13.16
 XCREF iref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * ISOLATION

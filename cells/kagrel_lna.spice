@@ -3,14 +3,14 @@
 * INPUT DEVICE
 * 90 fingers of 3 um at minimum length: 4.5 mA at about 0.8 V Vgs puts fT near 45 GHz,
 * and fingers under 4 um keep the gate resistance to a couple of ohms
-XM0 mid gate_int src vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=39.2 as=39.2 pd=104 ps=104
+XM0 mid gate_int src vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=78.3 as=78.3 pd=322.2 ps=328.2
 
 * Cex lowers the gate Q so that most of the series inductance can sit off-chip at Q 30
-XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=12.85 L=12.85
 
 * CASCODE
 * same width as M0 so the shared diffusion can be merged in layout
-XM1 drain cas mid vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=39.2 as=39.2 pd=104 ps=104
+XM1 drain cas mid vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=78.3 as=78.3 pd=322.2 ps=328.2
 * the gate bypass is kept small on purpose: 0.3 pF leaves M1's gate a little impedance
 * above the band, which kept Rollett K over 1 at ff_cold where 1.25 pF did not
 XRCAS vdd cas vss sky130_fd_pr__res_high_po W=0.69 L=4
@@ -19,9 +19,9 @@ XCCAS cas vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * TANK
 * Rd in parallel with the Q 8 spiral sets the drain resistance, and with it the gain,
 * because the tap itself must stay matched to 50 ohm
-XRD vdd drain vss sky130_fd_pr__res_high_po W=2 L=3
-XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=35 L=35
-XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=33 L=33
+XRD vdd drain vss sky130_fd_pr__res_high_po W=2 L=1.9
+XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21
+XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=16.17 L=16.17
 
 * TAP BIAS
 * holds the tap at vdd/2 so the rf_out ESD diodes stay off over the whole swing

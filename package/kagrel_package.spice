@@ -1,7 +1,7 @@
 .subckt kagrel_package port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss
 * values from the sizing script at tt, fixed for every corner
-+ cdc_in=10p cm=1.77p lm=3.22n lbond_gate=1.0n lg=1.0n lbond_src=0.8n
-+ ld=3.0n lbond_out=1.0n cdc_out=10p
++ cdc_in=15p cm=1.323p lm=5.202n lbond_gate=1.0n lbond_src=0.9028n
++ ld=5.941n lbond_out=1.0n cdc_out=15p
 .param f0=2.44e9 w0={2*3.141592653589793*f0}
 .param qspiral=8 qbond=30 qcoil=30 qcap=100
 
@@ -15,8 +15,11 @@ RLM lm_loss pkg_in {w0*lm/qcoil}
 LBG pkg_in bg_loss {lbond_gate}
 RBG bg_loss rf_in {w0*lbond_gate/qbond}
 CPADIN rf_in 0 100f
-LG rf_in lg_loss {lg}
-RLG lg_loss gate {w0*lg/qspiral}
+
+* GATE SPIRAL
+* the sizing script found the lowest noise with no spiral (Lg = 0), so a short trace
+* joins the pad to the gate port
+RTRACE rf_in gate 0.1
 
 * SOURCE BONDS
 * M0's own bonds to the package ground, apart from the vss pair
