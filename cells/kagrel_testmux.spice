@@ -16,13 +16,13 @@ XNORP2 normal sel_det nor_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=
 
 * BIAS GATE
 * vb already has about 10 kohm in series, so a few kohm here is enough at mid-rail
-XTBN vb sel_bias test_pin vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-XTBP vb bias_b test_pin vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XTBN vb sel_bias test_pin vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+XTBP vb bias_b test_pin vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 
 * DETECTOR GATE
 * a few hundred ohms into the 5 pF pin load, well below the follower's 1/gm
-XTDN det_out sel_det test_pin vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74
-XTDP det_out det_b test_pin vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
+XTDN det_out sel_det test_pin vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=2.9 as=2.9 pd=12.32 ps=17.32
+XTDP det_out det_b test_pin vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
 
 * NORMAL-MODE PULL-DOWN
 * about 1 kohm, enough to hold the pin at vss against the meter

@@ -1,0 +1,63 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+TT_BENCHES := sparam noise detector power function esd
+
+# SIZING
+SIZING_CORNERS := tt ss_hot ff_cold
+SIZING_OPS := $(SIZING_CORNERS:%=build/sizing/m0_op_%.txt)
+
+.PHONY: all sizing benches test
+
+all: sizing benches
+
+build/sizing/.spiceinit:
+	mkdir -p build/sizing
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $@
+
+build/sizing/m0_op_tt.txt: sizing/m0_op.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice build/sizing/.spiceinit
+	rm -f $@
+	cd build/sizing && ngspice -b ../../$< > m0_op_tt.log 2>&1
+
+build/sizing/m0_op_%.txt: sizing/m0_op_%.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice build/sizing/.spiceinit
+	rm -f $@
+	cd build/sizing && ngspice -b ../../$< > m0_op_$*.log 2>&1
+
+build/sizing/kagrel_sizing.txt: sizing/kagrel_sizing.tcl sizing/params.txt $(SIZING_OPS)
+	tclsh sizing/kagrel_sizing.tcl sizing/params.txt $(foreach c,$(SIZING_CORNERS),$(c)=build/sizing/m0_op_$(c).txt) > $@.tmp
+	mv $@.tmp $@
+
+sizing: build/sizing/kagrel_sizing.txt
+	cat $<
+
+# TYPICAL-CORNER BENCHES
+benches:
+	set -e; for bench in $(TT_BENCHES); do \
+	  $(SIGNOFF) sim signoff/kagrel.toml $$bench --corner tt | head -n 1; \
+	done
+
+# CI
+test: sizing
+	$(PYTHON) -m pytest tests
+	set -e; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+# RECORDED SWEEPS
+# Each writes its figures to doc/runs, whatever they show, for the design review record.
+.PHONY: rb-noise compression sweeps
+sweeps: rb-noise compression
+
+rb-noise:
+	mkdir -p doc/runs
+	{ echo "# written by make rb-noise: signoff sim signoff/kagrel.toml rb_noise --corner ff_hot --schematic"; \
+	  $(SIGNOFF) sim signoff/kagrel.toml rb_noise --corner ff_hot --schematic | head -n 1; } > doc/runs/rb_noise_ff_hot.txt
+	cat doc/runs/rb_noise_ff_hot.txt
+
+compression:
+	mkdir -p doc/runs
+	{ echo "# written by make compression: signoff sim signoff/kagrel.toml compression --corner ss_cold --schematic"; \
+	  echo "# gain_at_N is the transient power gain in dB at an available input of -35 + 2.5 N dBm"; \
+	  $(SIGNOFF) sim signoff/kagrel.toml compression --corner ss_cold --schematic | head -n 1; } > doc/runs/compression_ss_cold.txt
+	cat doc/runs/compression_ss_cold.txt

@@ -1,0 +1,46 @@
+* Kagrel noise figure with the bias isolation resistor as drawn and ten times larger
+.include cells/kagrel_core.spice
+.include cells/kagrel_top.spice
+.include package/kagrel_package.spice
+
+* SUPPLY AND PORTS
+* Both port resistors are noiseless, so the input-referred noise is the macro's alone and the
+* noise figure is referred to a 50 ohm source at 290 K whatever the corner's temperature.
+Vdd supply 0 {vdd}
+Vsig sig 0 dc 0 ac 1
+Rsource sig port1 50 noisy=0
+Rload port2 0 50 noisy=0
+
+* MODE SELECTS
+Vsel sel_in 0 0
+Rsel sel_in sel_drv 100
+XBUFB sel_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
+XBUFD sel_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
+XBUFE sel_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+
+X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
+XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+
+.control
+set num_threads=1
+
+* RB AS DRAWN
+noise v(port2) Vsig lin 1 2.44e9 2.44e9
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+echo "nf_db = $&nf_db"
+set nf_drawn = "$&nf_db"
+
+* RB TIMES TEN
+* only the body is scaled, and the heads are a few hundred ohms of about 31 kohm
+let rbody = @r.x1.xcore.xbias.xrb.rbody[resistance]
+let rbody_large = 10*rbody
+alter @r.x1.xcore.xbias.xrb.rbody[resistance] = $&rbody_large
+noise v(port2) Vsig lin 1 2.44e9 2.44e9
+setplot noise2
+let nf_large_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_change_db = $nf_drawn - nf_large_db
+echo "nf_large_db = $&nf_large_db"
+echo "nf_change_db = $&nf_change_db"
+.endc
+.end
