@@ -15,11 +15,11 @@ build/sizing/.spiceinit:
 	mkdir -p build/sizing
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $@
 
-build/sizing/m0_op_tt.txt: sizing/m0_op.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice build/sizing/.spiceinit
+build/sizing/m0_op_tt.txt: sizing/m0_op.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice cells/kagrel_bias.spice build/sizing/.spiceinit
 	rm -f $@
 	cd build/sizing && ngspice -b ../../$< > m0_op_tt.log 2>&1
 
-build/sizing/m0_op_%.txt: sizing/m0_op_%.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice build/sizing/.spiceinit
+build/sizing/m0_op_%.txt: sizing/m0_op_%.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice cells/kagrel_bias.spice build/sizing/.spiceinit
 	rm -f $@
 	cd build/sizing && ngspice -b ../../$< > m0_op_$*.log 2>&1
 

@@ -19,9 +19,9 @@ XCCAS cas vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * TANK
 * Rd in parallel with the Q 8 spiral sets the drain resistance, and with it the gain,
 * because the tap itself must stay matched to 50 ohm
-XRD vdd drain vss sky130_fd_pr__res_high_po W=2 L=1.9
-XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21
-XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=16.17 L=16.17
+XRD vdd drain vss sky130_fd_pr__res_high_po W=2 L=2.65
+XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=21.08 L=21.08
+XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=16.11 L=16.11
 
 * TAP BIAS
 * holds the tap at vdd/2 so the rf_out ESD diodes stay off over the whole swing

@@ -3,8 +3,8 @@
 # in a 0.13 um RFCMOS Technology", Section II, extended with the losses of every
 # part. The device noise follows T. H. Lee, "The Design of CMOS Radio-Frequency
 # Integrated Circuits", chapter on LNA design (channel and induced gate noise
-# with their correlation). vdd, vss, the bias node and the cascode gate are AC
-# grounds here.
+# with their correlation). vdd, vss and the bias node are AC grounds here. The
+# cascode gate is not, because its bypass is small on purpose.
 
 package require Tcl 8.6
 
@@ -81,15 +81,34 @@ proc require_positive {values names source} {
 }
 
 set parameter_names {
-    frequency source_resistance target_gain_db
+    frequency source_resistance target_gain_db tank_cap_ratio
     pad_cap esd_cap bond_inductance bond_q gate_bond_length output_bond_length
     source_bond_min_length source_bond_max_length source_bond_min_count source_bond_max_count
     spiral_q board_coil_q board_cap_q dc_block
     poly_sheet gate_finger_width gate_length gate_fingers gate_contact bias_resistor
+    cascode_bypass cascode_bias_resistor
+    gate_wire_cap source_wire_cap mid_wire_cap drain_wire_cap tap_wire_cap
     noise_alpha gate_noise_ratio noise_correlation
     total_gate_cap_min total_gate_cap_max gate_coil_max intermediate_min intermediate_max
 }
 set operating_point_names {gm cgg cgd gds gm1 gmb1 cd1 gd1 gamma_eff cesd_in gesd_in cesd_tap gesd_tap}
+
+# Y-parameters of M0 (y0) and M1 (y1) at 2.44 GHz, body at AC ground. These carry
+# signs, so they are only required to be present.
+set admittance_names {}
+foreach device {y0 y1} {
+    foreach pair {gg gd gs dg dd ds sg sd ss} {
+        lappend admittance_names ${device}_${pair}_re ${device}_${pair}_im
+    }
+}
+
+proc require_present {values names source} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$source: $name is missing"
+        }
+    }
+}
 
 # Cgs and Cgd come from the Y-parameters, because the BSIM operating-point
 # cgs is negative here and its cgd leaves out the overlap.
@@ -99,6 +118,13 @@ proc device_values {op} {
         error "operating point: cgg is not larger than cgd"
     }
     dict set op cgs $cgs
+    foreach device {y0 y1} {
+        set block {}
+        foreach pair {gg gd gs dg dd ds sg sd ss} {
+            lappend block [list [dict get $op ${device}_${pair}_re] [dict get $op ${device}_${pair}_im]]
+        }
+        dict set op $device $block
+    }
     return $op
 }
 
@@ -158,6 +184,7 @@ proc lmatch {rs rload xload w} {
 #   admittance NAME N1 N2 Y GROUP KELVIN
 #   vccs NAME NP NN CP CN G       G*(v(CP)-v(CN)) leaves NP and enters NN
 #   device NAME D S G SID SIG C GROUP  channel noise D to S, gate noise into G from S
+#   yblock NAME {G D S} Y             Y lists YGG YGD YGS YDG YDD YDS YSG YSD YSS, noiseless
 # An empty GROUP makes a noiseless element. Node 0 is ground.
 proc node_index {nodes_var name} {
     upvar $nodes_var nodes
@@ -183,6 +210,7 @@ proc build_matrix {elements} {
             impedance - admittance { node_index nodes $a; node_index nodes $b }
             vccs { foreach node [list $a $b $c $d] { node_index nodes $node } }
             device { foreach node [list $a $b $c] { node_index nodes $node } }
+            yblock { foreach node $a { node_index nodes $node } }
         }
     }
     set n [dict size $nodes]
@@ -208,6 +236,15 @@ proc build_matrix {elements} {
             stamp matrix $n $p $cni [list [expr {-$g}] 0.0]
             stamp matrix $n $m $cpi [list [expr {-$g}] 0.0]
             stamp matrix $n $m $cni [list $g 0.0]
+        } elseif {$kind eq "yblock"} {
+            lassign $element kind name terminals block
+            set k 0
+            foreach into $terminals {
+                foreach driven $terminals {
+                    stamp matrix $n [node_index nodes $into] [node_index nodes $driven] [lindex $block $k]
+                    incr k
+                }
+            }
         }
     }
     list $nodes $n $matrix
@@ -372,21 +409,25 @@ proc network {parameters op design} {
     }
 
     # gate node, input device, source bonds
+    # M0 is its measured Y-parameters with the body at vss, and its noise is a separate
+    # source pair, so Cgb lands on ground and gmb works against the source swing.
     lappend elements [list admittance rb gate 0 [list [expr {1.0/[dict get $parameters bias_resistor]}] 0.0] rb $kelvin]
+    lappend elements [list admittance wire_gate gate 0 [list 0.0 [expr {$w*[dict get $parameters gate_wire_cap]}]] {} $kelvin]
     lappend elements [list impedance rg gate g0 [list $rg 0.0] gate_resistance $kelvin]
     lappend elements [list admittance cex g0 src [list 0.0 [expr {$w*[dict get $design cex]}]] {} $kelvin]
-    lappend elements [list admittance cgs g0 src [list 0.0 [expr {$w*[dict get $op cgs]}]] {} $kelvin]
-    lappend elements [list admittance cgd g0 x [list 0.0 [expr {$w*[dict get $op cgd]}]] {} $kelvin]
-    lappend elements [list vccs gm x src g0 src [dict get $op gm]]
-    lappend elements [list admittance gds x src [list [dict get $op gds] 0.0] {} $kelvin]
+    lappend elements [list yblock m0 {g0 x src} [dict get $op y0]]
     lassign [device_noise $op $parameters $kelvin] sid sig correlation
-    lappend elements [list device m0 x src g0 $sid $sig $correlation device]
+    lappend elements [list device m0_noise x src g0 $sid $sig $correlation device]
+    lappend elements [list admittance wire_src src 0 [list 0.0 [expr {$w*[dict get $parameters source_wire_cap]}]] {} $kelvin]
     set ls [expr {$bond_l*[dict get $design ls_length]/[dict get $design ls_count]}]
     lappend elements [list impedance ls src 0 [coil $ls $bond_q $w] bonds $kelvin]
 
-    # cascode, noiseless: its gate is AC ground and its body is at vss
-    lappend elements [list vccs m1 drain x 0 x [expr {[dict get $op gm1] + [dict get $op gmb1]}]]
-    lappend elements [list admittance cascode_out drain 0 [list [dict get $op gd1] [expr {$w*[dict get $op cd1]}]] {} $kelvin]
+    # cascode, noiseless, with its gate on the small bypass and the bias resistor
+    lappend elements [list admittance wire_mid x 0 [list 0.0 [expr {$w*[dict get $parameters mid_wire_cap]}]] {} $kelvin]
+    lappend elements [list yblock m1 {cas drain x} [dict get $op y1]]
+    lappend elements [list admittance cascode_bypass cas 0 [list 0.0 [expr {$w*[dict get $parameters cascode_bypass]}]] {} $kelvin]
+    lappend elements [list admittance cascode_bias cas 0 [list [expr {1.0/[dict get $parameters cascode_bias_resistor]}] 0.0] cascode $kelvin]
+    lappend elements [list admittance wire_drain drain 0 [list 0.0 [expr {$w*[dict get $parameters drain_wire_cap]}]] {} $kelvin]
 
     if {![dict exists $design ld]} {
         lappend elements [list admittance drain_hold drain 0 {1.0 0.0} {} $kelvin]
@@ -399,6 +440,7 @@ proc network {parameters op design} {
     lappend elements [list admittance c1 drain tap [list 0.0 [expr {$w*[dict get $design c1]}]] {} $kelvin]
     lappend elements [list admittance c2 tap 0 [list 0.0 [expr {$w*[dict get $design c2]}]] {} $kelvin]
     lappend elements [list admittance pad_tap tap 0 $pad {} $kelvin]
+    lappend elements [list admittance wire_tap tap 0 [list 0.0 [expr {$w*[dict get $parameters tap_wire_cap]}]] {} $kelvin]
     lappend elements [list admittance esd_tap tap 0 $esd_tap pad_esd $kelvin]
     lappend elements [list impedance output_bond tap q [coil [expr {$bond_l*[dict get $parameters output_bond_length]}] $bond_q $w] bonds $kelvin]
     lappend elements [list impedance cdc_out q out [capacitor [dict get $parameters dc_block] $board_cap_q $w] tank $kelvin]
@@ -406,11 +448,13 @@ proc network {parameters op design} {
     return $elements
 }
 
-# Impedance into the gate branch (Rg, M0, Cex, Ls), without Rb
+# Impedance into the gate branch (Rg, M0, Cex, Ls and the drain side), without
+# Rb and the gate wire. The cascode passes the drain load back to M0's drain, so
+# the branch is taken with the tank in place.
 proc gate_branch_impedance {parameters op design} {
     set elements {}
     foreach element [network $parameters $op $design] {
-        if {[lindex $element 1] in {rg cex cgs cgd gm gds ls m1 cascode_out drain_hold}} {
+        if {[lindex $element 1] ni {source cdc_in cm lm gate_bond pad_in esd_in lg rb wire_gate}} {
             lappend elements $element
         }
     }
@@ -577,9 +621,9 @@ proc search_input {parameters op} {
 }
 
 # DRAIN TANK
-# Ld resonates with four times the cascode's drain capacitance, so the corner
-# spread of that capacitance moves the tank by about 1 percent. Rd, C1 and C2
-# are then solved for a 50 ohm output and the target gain.
+# Ld resonates with tank_cap_ratio times the capacitance that the cascode leaves at
+# the drain, so the corner spread of that capacitance moves the tank by a percent or
+# two. Rd, C1 and C2 are then solved for a 50 ohm output and the target gain.
 proc tank_figures {parameters op design} {
     set elements [network $parameters $op $design]
     set rs [dict get $parameters source_resistance]
@@ -594,15 +638,26 @@ proc solve_tank {parameters op design} {
     set rs [dict get $parameters source_resistance]
     set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
     set target [dict get $parameters target_gain_db]
-    set cd1 [dict get $op cd1]
-    set ld [expr {1.0/($w*$w*4*$cd1)}]
+
+    # drain admittance that the cascode and the input network leave
+    set held [network $parameters $op $design]
+    set open {}
+    foreach element $held {
+        if {[lindex $element 1] ne "drain_hold"} { lappend open $element }
+    }
+    lassign [drive $open drain] nodes voltages
+    lassign [cinv [node_value $nodes $voltages drain]] drain_conductance drain_susceptance
+    if {$drain_susceptance <= 0} {
+        error "the drain is not capacitive without its tank"
+    }
+    set ld [expr {1.0/($w*[dict get $parameters tank_cap_ratio]*$drain_susceptance)}]
 
     # starting point from the lossless tapped-C relations
-    set transfer [dict get [port_figures $parameters [network $parameters $op $design]] drain_current]
+    set transfer [dict get [port_figures $parameters $held] drain_current]
     set transconductance [expr {sqrt([cabs2 $transfer])}]
     set own [expr {10**($target/10.0)/($transconductance**2*$rs)}]
     set coil_parallel [expr {$w*$ld*[dict get $parameters spiral_q]}]
-    set rest [expr {1.0/$own - 1.0/$coil_parallel - [dict get $op gd1]}]
+    set rest [expr {1.0/$own - 1.0/$coil_parallel - $drain_conductance}]
     if {$rest <= 0} {
         error [format "target gain of %.1f dB needs more than the coil and cascode allow" $target]
     }
@@ -610,7 +665,8 @@ proc solve_tank {parameters op design} {
     if {$ratio <= 1.05} {
         error "tank resistance of $own ohm is too low for a capacitive tap"
     }
-    set c1 [expr {3*$cd1*$ratio/($ratio - 1)}]
+    set cd [expr {$drain_susceptance/$w}]
+    set c1 [expr {([dict get $parameters tank_cap_ratio] - 1)*$cd*$ratio/($ratio - 1)}]
     set tap_fixed [expr {[dict get $parameters pad_cap] + [dict get $parameters esd_cap]}]
     set c2 [expr {max(($ratio - 1)*$c1 - $tap_fixed, 0.2*$c1)}]
     set u [list [expr {log(1.0/$rest)}] [expr {log($c1)}] [expr {log($c2)}]]
@@ -666,6 +722,25 @@ proc determinant3 {columns} {
     expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}
 }
 
+# MATCH WITH THE TANK IN PLACE
+# The search matches the input with the drain held, but M1's output conductance and
+# its floating gate pass the tank's load back to the input. The match and the tank
+# are therefore solved in turn until Cm and Lm stop moving.
+proc settle_design {parameters op design} {
+    set design [solve_tank $parameters $op $design]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        lassign [solve_match $parameters [chip_impedance $parameters $op $design]] cm lm
+        set moved [expr {max(abs($cm/[dict get $design cm] - 1.0), abs($lm/[dict get $design lm] - 1.0))}]
+        dict set design cm $cm
+        dict set design lm $lm
+        set design [solve_tank $parameters $op [dict remove $design ld rd c1 c2]]
+        if {$moved < 1e-7} {
+            return $design
+        }
+    }
+    error "input match and drain tank did not settle"
+}
+
 # SOURCE SIDE AT THE GATE NODE
 proc gate_source_impedance {parameters op design} {
     set elements {}
@@ -684,7 +759,7 @@ proc show {name value} { puts [format "%s = %.6g" $name $value] }
 proc db20 {value} { expr {10*log10([cabs2 $value])} }
 
 proc main {arguments} {
-    global parameter_names operating_point_names
+    global parameter_names operating_point_names admittance_names
     if {[llength $arguments] < 2} {
         error "usage: kagrel_sizing.tcl PARAMS tt=OPFILE ?ss_hot=OPFILE? ?ff_cold=OPFILE?"
     }
@@ -700,6 +775,7 @@ proc main {arguments} {
         }
         set op [read_values $path]
         require_positive $op $operating_point_names $path
+        require_present $op $admittance_names $path
         dict set corners $corner [device_values $op]
     }
     if {![dict exists $corners tt]} {
@@ -713,8 +789,7 @@ proc main {arguments} {
     set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
 
     # design
-    set design [search_input $parameters $op]
-    set design [solve_tank $parameters $op $design]
+    set design [settle_design $parameters $op [search_input $parameters $op]]
     set elements [network $parameters $op $design]
     set ports [port_figures $parameters $elements]
     lassign [noise_factor $elements out] factor terms
@@ -761,7 +836,7 @@ proc main {arguments} {
     show cdc_out [dict get $parameters dc_block]
 
     # noise factor terms
-    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation tank} {
+    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation cascode tank} {
         show noise_$group [value_or $terms $group 0.0]
     }
     show rb_estimate [expr {$rp/$rb*([dict get $parameters temperature] + 273.15)/290.0}]

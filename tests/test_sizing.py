@@ -118,7 +118,8 @@ def test_design_relations(printed):
 def test_match_gain_and_rb(printed):
     assert printed["s11_db"] < -40
     assert printed["s22_db"] < -40
-    assert printed["s21_db"] == pytest.approx(16, abs=0.01)
+    target = read_values(PARAMS.read_text())["target_gain_db"]
+    assert printed["s21_db"] == pytest.approx(target, abs=0.01)
     assert printed["rb_over_rp"] >= 50
     assert printed["rb_over_rp"] == pytest.approx(printed["rb"] / printed["rp_gate"], rel=1e-4)
     # Rp/Rb, scaled by T/290, against the network's own Rb term
@@ -127,13 +128,18 @@ def test_match_gain_and_rb(printed):
 
 def test_noise_terms_add_up(printed):
     terms = ("source_network", "bonds", "pad_esd", "lg", "rb", "gate_resistance",
-             "channel", "induced_gate", "correlation", "tank")
+             "channel", "induced_gate", "correlation", "cascode", "tank")
     total = 1 + sum(printed[f"noise_{term}"] for term in terms)
     assert printed["noise_factor"] == pytest.approx(total, rel=1e-4)
     assert printed["nf_db"] == pytest.approx(10 * __import__("math").log10(total), abs=1e-4)
     for term in terms:
         if term != "correlation":
             assert printed[f"noise_{term}"] >= 0, term
+
+
+def test_bias_resistor_is_the_cells(printed):
+    # res_high_po W 0.35 L 30 at tt, not the 25 kohm of the first budget
+    assert printed["rb"] == pytest.approx(30.8e3, rel=0.01)
 
 
 def test_corner_figures_printed(printed):

@@ -14,7 +14,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 BOLTZMANN = 1.380649e-23
 
 # Script against ngspice on the same linear network
-ZIN_GATE_TOLERANCE = 0.005      # relative, Re(Zin) of the gate branch
+ZIN_GATE_TOLERANCE = 0.005      # relative, Zin of the gate branch
 S11_TT_LIMIT = 0.01             # |S11| at tt, both sides
 S11_CORNER_TOLERANCE_DB = 0.1
 S21_TOLERANCE_DB = 0.05
@@ -73,11 +73,21 @@ def sizing(operating_points):
 
 def test_operating_point_at_tt(operating_points):
     op = read_values(operating_points["tt"].read_text())
-    assert op["id"] == pytest.approx(4.5e-3, rel=1e-3)
-    assert op["vmid"] == pytest.approx(0.7, abs=2e-3)
+    w = 2 * math.pi * 2.44e9
+    # 45 times the 101 uA bench current, a few percent up because M0's drain sits
+    # higher than the reference's
+    assert 4.4e-3 < op["id"] < 5.2e-3
+    assert op["id1"] == pytest.approx(op["id"], rel=1e-3)
+    # the cascode gate at the supply leaves M0 about 0.9 V of drain
+    assert 0.8 < op["vmid"] < 1.0
     assert 0.03 < op["gm"] < 0.08
     assert 150e-15 < op["cgg"] - op["cgd"] < 400e-15
     assert 20e-15 < op["cgd"] < 120e-15
+    assert op["cgg"] == pytest.approx(op["y0_gg_im"] / w, rel=1e-5)
+    assert op["gm_ac"] == pytest.approx(op["y0_dg_re"], rel=1e-5)
+    # the gate row leaves Cgb over, which is near zero with the body at the source
+    gate_to_body = (op["y0_gg_im"] + op["y0_gd_im"] + op["y0_gs_im"]) / w
+    assert 20e-15 < gate_to_body < 150e-15
     assert 80e-15 < op["cesd_in"] < 140e-15
     assert 0.5 < op["gamma_eff"] < 3
 
@@ -102,37 +112,71 @@ def lossy_cap(name, a, b, capacitance, q, w):
     return [f"C{name} {a} {name}_m {capacitance:.9e}", f"R{name} {name}_m {b} {1 / (w * capacitance * q):.9e}"]
 
 
-def gate_branch(suffix, gate, values, op):
-    """Rg, Cex and the linear M0 with its cascode, source bonds and drain load."""
-    g0, src, x, drain = (f"{n}{suffix}" for n in ("g0", "src", "x", "drain"))
-    w = values["w"]
-    ls = values["ls"]
+def admittance_block(name, terminals, op, device, w):
+    """A measured Y-block: a VCCS for each real part and a copied voltage across a C or
+    an L, sensed and fed back by a CCCS, for each imaginary part."""
+    lines = []
+    letters = "gds"
+    for into, node_in in zip(letters, terminals):
+        for driven, node_driven in zip(letters, terminals):
+            key = f"{device}_{into}{driven}"
+            tag = f"{name}_{into}{driven}"
+            lines.append(f"G{tag} {node_in} 0 {node_driven} 0 {op[key + '_re']:.9e}")
+            susceptance = op[key + "_im"]
+            if susceptance == 0:
+                continue
+            lines.append(f"E{tag} {tag}_e 0 {node_driven} 0 1")
+            if susceptance > 0:
+                lines.append(f"C{tag} {tag}_e {tag}_s {susceptance / w:.9e}")
+            else:
+                lines.append(f"L{tag} {tag}_e {tag}_s {-1 / (w * susceptance):.9e}")
+            lines.append(f"V{tag} {tag}_s 0 0")
+            lines.append(f"F{tag} {node_in} 0 V{tag} 1")
+    return lines
+
+
+def chip_side(suffix, gate, printed, params, op, op_tt):
+    """Rg, Cex, M0, the cascode and its gate, the source bonds, the tank and the output."""
+    w = 2 * math.pi * params["frequency"]
+    bond = params["bond_inductance"]
+    esd_tap_c = params["esd_cap"] * op["cesd_tap"] / op_tt["cesd_tap"]
+    esd_tap_g = params["esd_cap"] * op["gesd_tap"] / op["cesd_tap"]
+    g0, src, x, cas, drain, tap, q, out = (
+        f"{n}{suffix}" for n in ("g0", "src", "x", "cas", "drain", "tap", "q", "out"))
     return [
-        f"Rg{suffix} {gate} {g0} {values['gate_resistance']:.9e}",
-        f"Cex{suffix} {g0} {src} {values['cex']:.9e}",
-        f"Cgs{suffix} {g0} {src} {op['cgg'] - op['cgd']:.9e}",
-        f"Cgd{suffix} {g0} {x} {op['cgd']:.9e}",
-        f"Gm{suffix} {x} {src} {g0} {src} {op['gm']:.9e}",
-        f"Gds{suffix} {x} {src} {x} {src} {op['gds']:.9e}",
-        *lossy_coil(f"ls{suffix}", src, "0", ls, values["bond_q"], w),
-        f"Gm1{suffix} {drain} {x} 0 {x} {op['gm1'] + op['gmb1']:.9e}",
-        f"Gd1{suffix} {drain} 0 {drain} 0 {op['gd1']:.9e}",
-        f"Cd1{suffix} {drain} 0 {op['cd1']:.9e}",
+        f"Rg{suffix} {gate} {g0} {printed['gate_resistance']:.9e}",
+        f"Cex{suffix} {g0} {src} {printed['cex']:.9e}",
+        *admittance_block(f"m0{suffix}", (g0, x, src), op, "y0", w),
+        f"Cwire_src{suffix} {src} 0 {params['source_wire_cap']:.9e}",
+        *lossy_coil(f"ls{suffix}", src, "0", printed["ls"], params["bond_q"], w),
+        f"Cwire_mid{suffix} {x} 0 {params['mid_wire_cap']:.9e}",
+        *admittance_block(f"m1{suffix}", (cas, drain, x), op, "y1", w),
+        f"Ccas{suffix} {cas} 0 {params['cascode_bypass']:.9e}",
+        f"Rcas{suffix} {cas} 0 {params['cascode_bias_resistor']:.9e}",
+        f"Cwire_drain{suffix} {drain} 0 {params['drain_wire_cap']:.9e}",
+        *lossy_coil(f"ld{suffix}", drain, "0", printed["ld"], params["spiral_q"], w),
+        f"Rd{suffix} {drain} 0 {printed['rd']:.9e}",
+        f"C1{suffix} {drain} {tap} {printed['c1']:.9e}",
+        f"C2{suffix} {tap} 0 {printed['c2']:.9e}",
+        f"Cpad_tap{suffix} {tap} 0 {params['pad_cap']:.9e}",
+        f"Cwire_tap{suffix} {tap} 0 {params['tap_wire_cap']:.9e}",
+        f"Cesd_tap{suffix} {tap} 0 {esd_tap_c:.9e}",
+        f"Resd_tap{suffix} {tap} 0 {1 / esd_tap_g:.9e}",
+        *lossy_coil(f"output_bond{suffix}", tap, q, bond * params["output_bond_length"], params["bond_q"], w),
+        *lossy_cap(f"cdc_out{suffix}", q, out, printed["cdc_out"], params["board_cap_q"], w),
+        f"Gload{suffix} {out} 0 {out} 0 {1 / params['source_resistance']:.9e}",
     ]
 
 
 def linear_deck(printed, params, op, op_tt):
-    """The printed network with a linear M0, typed from the printed values."""
+    """The printed network with M0 and M1 as their measured Y-blocks."""
     f = params["frequency"]
     w = 2 * math.pi * f
     kelvin = params["temperature"] + 273.15
-    values = dict(printed, w=w, bond_q=params["bond_q"])
     rs = params["source_resistance"]
     bond = params["bond_inductance"]
     esd_in_c = params["esd_cap"] * op["cesd_in"] / op_tt["cesd_in"]
-    esd_tap_c = params["esd_cap"] * op["cesd_tap"] / op_tt["cesd_tap"]
     esd_in_g = params["esd_cap"] * op["gesd_in"] / op["cesd_in"]
-    esd_tap_g = params["esd_cap"] * op["gesd_tap"] / op["cesd_tap"]
     gamma_gm = op["gamma_eff"] * op["gm"]
     cgs = op["cgg"] - op["cgd"]
     sid = 4 * BOLTZMANN * kelvin * gamma_gm
@@ -142,7 +186,7 @@ def linear_deck(printed, params, op, op_tt):
     uncorrelated = sig * (1 - c * c) / (4 * BOLTZMANN * kelvin)
     correlation_cap = c * math.sqrt(sig / sid) * gamma_gm / w
     lines = [
-        "Kagrel sizing check with a linear M0",
+        "Kagrel sizing check with linear M0 and M1",
         f".options temp={params['temperature']}",
         "Vsrc vs 0 dc 0 ac 1",
         # dtemp, because an instance temp= on a resistor gives the wrong noise in ngspice-45
@@ -161,7 +205,8 @@ def linear_deck(printed, params, op, op_tt):
         lines.append("Vlg rf_in gate 0")
     lines += [
         f"Rb gate 0 {printed['rb']:.9e}",
-        *gate_branch("", "gate", values, op),
+        f"Cwire_gate gate 0 {params['gate_wire_cap']:.9e}",
+        *chip_side("", "gate", printed, params, op, op_tt),
         # channel noise: a resistor's open-circuit noise drives a VCCS
         f"Rnoise_d nd 0 {1 / gamma_gm:.9e}",
         f"Gnoise_d x src nd 0 {gamma_gm:.9e}",
@@ -172,19 +217,9 @@ def linear_deck(printed, params, op, op_tt):
         "Fnoise_c src g0 Vnoise_c 1",
         f"Rnoise_u nu 0 {1 / uncorrelated:.9e}",
         f"Gnoise_u src g0 nu 0 {uncorrelated:.9e}",
-        *lossy_coil("ld", "drain", "0", printed["ld"], params["spiral_q"], w),
-        f"Rd drain 0 {printed['rd']:.9e}",
-        f"C1 drain tap {printed['c1']:.9e}",
-        f"C2 tap 0 {printed['c2']:.9e}",
-        f"Cpad_tap tap 0 {params['pad_cap']:.9e}",
-        f"Cesd_tap tap 0 {esd_tap_c:.9e}",
-        f"Resd_tap tap 0 {1 / esd_tap_g:.9e}",
-        *lossy_coil("output_bond", "tap", "q", bond * params["output_bond_length"], params["bond_q"], w),
-        *lossy_cap("cdc_out", "q", "out", printed["cdc_out"], params["board_cap_q"], w),
-        f"Gload out 0 out 0 {1 / rs:.9e}",
-        # gate branch alone, driven by 1 A
+        # gate branch alone, driven by 1 A, with its own copy of the drain side
         "Izin 0 gz dc 0 ac 1",
-        *gate_branch("_z", "gz", values, op),
+        *chip_side("_z", "gz", printed, params, op, op_tt),
         ".control",
         "set num_threads=1",
         f"ac lin 1 {f} {f}",
@@ -192,9 +227,11 @@ def linear_deck(printed, params, op, op_tt):
         "let s11_db = db(s11)",
         "let s21_db = db(2*v(out))",
         "let zin_gate_re = real(v(gz))",
+        "let zin_gate_im = imag(v(gz))",
         'echo "s11_db = $&s11_db"',
         'echo "s21_db = $&s21_db"',
         'echo "zin_gate_re = $&zin_gate_re"',
+        'echo "zin_gate_im = $&zin_gate_im"',
         f"noise v(out) Vsrc lin 1 {f} {f}",
         f"let nf_db = 10*log10(inoise_spectrum^2/(4*{BOLTZMANN}*290*{rs}))",
         'echo "nf_db = $&nf_db"',
@@ -221,6 +258,7 @@ def test_linear_network_against_ngspice(sizing, operating_points, tmp_path):
     result = simulate(tmp_path, "tt", linear_deck(sizing, params, op_tt, op_tt))
 
     assert result["zin_gate_re"] == pytest.approx(sizing["zin_gate_re"], rel=ZIN_GATE_TOLERANCE)
+    assert result["zin_gate_im"] == pytest.approx(sizing["zin_gate_im"], rel=ZIN_GATE_TOLERANCE)
     assert 10 ** (result["s11_db"] / 20) < S11_TT_LIMIT
     assert 10 ** (sizing["s11_db"] / 20) < S11_TT_LIMIT
     assert result["s21_db"] == pytest.approx(sizing["s21_db"], abs=S21_TOLERANCE_DB)
