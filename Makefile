@@ -46,14 +46,16 @@ test: sizing
 
 # RECORDED SWEEPS
 # Each writes its figures to doc/runs, whatever they show, for the design review record.
-.PHONY: rb-noise compression sweeps
-sweeps: rb-noise compression
+.PHONY: gate-noise compression g3-phase sweeps
+sweeps: gate-noise compression g3-phase
 
-rb-noise:
+gate-noise:
 	mkdir -p doc/runs
-	{ echo "# written by make rb-noise: signoff sim signoff/kagrel.toml rb_noise --corner ff_hot --schematic"; \
-	  $(SIGNOFF) sim signoff/kagrel.toml rb_noise --corner ff_hot --schematic | head -n 1; } > doc/runs/rb_noise_ff_hot.txt
-	cat doc/runs/rb_noise_ff_hot.txt
+	{ echo "# written by make gate-noise: signoff sim signoff/kagrel.toml gate_noise --corner C --schematic"; \
+	  for corner in tt ss_hot ff_hot; do \
+	    $(SIGNOFF) sim signoff/kagrel.toml gate_noise --corner $$corner --schematic | head -n 1; \
+	  done; } > doc/runs/gate_noise.txt
+	cat doc/runs/gate_noise.txt
 
 compression:
 	mkdir -p doc/runs
@@ -61,3 +63,12 @@ compression:
 	  echo "# gain_at_N is the transient power gain in dB at an available input of -35 + 2.5 N dBm"; \
 	  $(SIGNOFF) sim signoff/kagrel.toml compression --corner ss_cold --schematic | head -n 1; } > doc/runs/compression_ss_cold.txt
 	cat doc/runs/compression_ss_cold.txt
+
+g3-phase:
+	mkdir -p doc/runs
+	{ echo "# written by make g3-phase: signoff sim signoff/kagrel.toml g3_phase --corner C --schematic"; \
+	  echo "# gain_mag_0 and gain_deg_0 at -35 dBm, gain_mag_1 and gain_deg_1 at -25 dBm, output against source emf"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/kagrel.toml g3_phase --corner $$corner --schematic | head -n 1; \
+	  done; } > doc/runs/g3_phase.txt
+	cat doc/runs/g3_phase.txt

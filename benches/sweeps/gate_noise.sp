@@ -1,4 +1,4 @@
-* Kagrel noise figure with the bias isolation resistor as drawn and ten times larger
+* Kagrel noise figure with Rb as drawn and ten times larger, and with M0 gate resistance shorted
 .include cells/kagrel_core.spice
 .include cells/kagrel_top.spice
 .include package/kagrel_package.spice
@@ -35,6 +35,7 @@ set nf_drawn = "$&nf_db"
 * only the body is scaled, and the heads are a few hundred ohms of about 31 kohm
 let rbody = @r.x1.xcore.xbias.xrb.rbody[resistance]
 let rbody_large = 10*rbody
+set rbody_drawn = "$&rbody"
 alter @r.x1.xcore.xbias.xrb.rbody[resistance] = $&rbody_large
 noise v(port2) Vsig lin 1 2.44e9 2.44e9
 setplot noise2
@@ -42,5 +43,15 @@ let nf_large_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_change_db = $nf_drawn - nf_large_db
 echo "nf_large_db = $&nf_large_db"
 echo "nf_change_db = $&nf_change_db"
+
+* GATE RESISTANCE SHORTED
+alter @r.x1.xcore.xbias.xrb.rbody[resistance] = $rbody_drawn
+alter @r.x1.xcore.xlna.rg[resistance] = 1e-3
+noise v(port2) Vsig lin 1 2.44e9 2.44e9
+setplot noise3
+let nf_no_rg_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_rg_share_db = $nf_drawn - nf_no_rg_db
+echo "nf_no_rg_db = $&nf_no_rg_db"
+echo "nf_rg_share_db = $&nf_rg_share_db"
 .endc
 .end

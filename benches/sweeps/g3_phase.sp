@@ -1,0 +1,49 @@
+* Kagrel fundamental gain phasor at -35 and -25 dBm, for the phase of the third-order term
+.include cells/kagrel_core.spice
+.include cells/kagrel_top.spice
+.include package/kagrel_package.spice
+
+* SUPPLY AND PORTS
+Vdd supply 0 {vdd}
+Vsig sig 0 dc 0 sin(0 {emf} 2.44e9)
+.param emf=0.02
+Rsource sig port1 50
+Rload port2 0 50
+
+* MODE SELECTS
+Vsel sel_in 0 0
+Rsel sel_in sel_drv 100
+XBUFB sel_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
+XBUFD sel_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
+XBUFE sel_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+
+X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
+XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+
+.control
+set num_threads=1
+save v(port2) v(sig)
+
+* PHASORS
+* the fundamental of the output against the source emf, by a DFT over 20 periods at the end
+let level = 0
+foreach pin -35 -25
+  let emf = sqrt(8*50*1e-3*10^($pin/10))
+  alterparam emf = $&emf
+  reset
+  tran 5p 20n 0 5p
+  linearize v(port2) v(sig)
+  let window = time ge 11.803n
+  let omega = 2*pi*2.44e9
+  let out_re = mean(v(port2)*cos(omega*time)*window)
+  let out_im = mean(v(port2)*sin(omega*time)*window)
+  let sig_re = mean(v(sig)*cos(omega*time)*window)
+  let sig_im = mean(v(sig)*sin(omega*time)*window)
+  let gain_mag = sqrt((out_re^2 + out_im^2)/(sig_re^2 + sig_im^2))
+  let gain_deg = (atan(out_im/out_re) - atan(sig_im/sig_re))*180/pi
+  echo "gain_mag_$&level = $&gain_mag"
+  echo "gain_deg_$&level = $&gain_deg"
+  let level = level + 1
+end
+.endc
+.end
