@@ -1,7 +1,5 @@
 * Kagrel detector rise, whole macro in its package, detector mode
-.include cells/kagrel_core.spice
-.include cells/kagrel_top.spice
-.include package/kagrel_package.spice
+.include benches/kagrel_macro.inc
 
 * TONE
 * available power into 50 ohm, stepped from -30 to -20 dBm between the two runs
@@ -16,17 +14,11 @@ Rsource tone port1 50
 Rload port2 0 50
 
 * MODE SELECTS
-* detector mode: sel_det and det_en high, sel_bias low, each through its kit buffer
-Vhigh high_in 0 {vdd}
-Rhigh high_in high_drv 100
-Vlow low_in 0 0
-Rlow low_in low_drv 100
-XBUFB low_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
-XBUFD high_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
-XBUFE high_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
-
-X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
-XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+* detector mode: sel_det and det_en high, sel_bias low
+Vbias bias_in 0 0
+Rbias bias_in bias_drv 100
+Vdet det_in 0 {vdd}
+Rdet det_in det_drv 100
 
 .control
 set num_threads=1

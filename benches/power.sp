@@ -1,7 +1,5 @@
 * Kagrel supply power in each test mode, no tone
-.include cells/kagrel_core.spice
-.include cells/kagrel_top.spice
-.include package/kagrel_package.spice
+.include benches/kagrel_macro.inc
 
 * SUPPLY AND PORTS
 * The bench current is drawn from the same supply inside the fixture, so i(Vdd) counts it.
@@ -10,17 +8,11 @@ Rsource port1 0 50
 Rload port2 0 50
 
 * MODE SELECTS
-* each select from its own static level through its kit buffer; the buffers run on the macro's vdd
+* normal mode first; the control section raises each input in turn
 Vbias bias_in 0 0
 Rbias bias_in bias_drv 100
 Vdet det_in 0 0
 Rdet det_in det_drv 100
-XBUFB bias_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
-XBUFD det_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
-XBUFE det_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
-
-X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
-XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
 
 .control
 set num_threads=1

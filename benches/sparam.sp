@@ -1,7 +1,5 @@
 * Kagrel S-parameters and Rollett K, whole macro in its package, normal mode
-.include cells/kagrel_core.spice
-.include cells/kagrel_top.spice
-.include package/kagrel_package.spice
+.include benches/kagrel_macro.inc
 
 * SUPPLY AND PORTS
 * ports sit at the board side of the two DC blocks
@@ -10,15 +8,11 @@ Vp1 port1 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 * MODE SELECTS
-* normal mode: the three selects low, each through its kit buffer
-Vsel sel_in 0 0
-Rsel sel_in sel_drv 100
-XBUFB sel_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
-XBUFD sel_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
-XBUFE sel_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
-
-X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
-XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+* normal mode: every select low
+Vbias bias_in 0 0
+Rbias bias_in bias_drv 100
+Vdet det_in 0 0
+Rdet det_in det_drv 100
 
 .control
 set num_threads=1

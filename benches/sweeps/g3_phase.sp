@@ -1,7 +1,5 @@
 * Kagrel fundamental gain phasor at -35 and -25 dBm, for the phase of the third-order term
-.include cells/kagrel_core.spice
-.include cells/kagrel_top.spice
-.include package/kagrel_package.spice
+.include benches/kagrel_macro.inc
 
 * SUPPLY AND PORTS
 Vdd supply 0 {vdd}
@@ -11,14 +9,11 @@ Rsource sig port1 50
 Rload port2 0 50
 
 * MODE SELECTS
-Vsel sel_in 0 0
-Rsel sel_in sel_drv 100
-XBUFB sel_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
-XBUFD sel_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
-XBUFE sel_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
-
-X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
-XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
+* normal mode: every select low
+Vbias bias_in 0 0
+Rbias bias_in bias_drv 100
+Vdet det_in 0 0
+Rdet det_in det_drv 100
 
 .control
 set num_threads=1
