@@ -1,11 +1,12 @@
 .subckt kagrel_lna gate src drain rf_out vdd vss
 
 * INPUT DEVICE
-* 90 fingers of 3 um at minimum length: 4.5 mA at about 0.8 V Vgs puts fT near 45 GHz,
+* 90 fingers of 3 um at minimum length: 4.7 mA at about 0.8 V Vgs puts fT near 45 GHz,
 * and fingers under 4 um keep the gate resistance to a couple of ohms
 XM0 mid gate_int src vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=78.3 as=78.3 pd=322.2 ps=328.2
 
-* Cex lowers the gate Q so that most of the series inductance can sit off-chip at Q 30
+* Cex lowers the gate Q so that most of the series inductance can sit off-chip at Q 30;
+* 0.34 pF brings Cgs+Cex to the 0.6 pF that the sizing script found quietest
 XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=12.85 L=12.85
 
 * CASCODE
@@ -18,7 +19,8 @@ XCCAS cas vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * TANK
 * Rd in parallel with the Q 8 spiral sets the drain resistance, and with it the gain,
-* because the tap itself must stay matched to 50 ohm
+* because the tap itself must stay matched to 50 ohm; 630 ohm, C1 and C2 are the sizing
+* script's values for a 50 ohm tap at 15 dB
 XRD vdd drain vss sky130_fd_pr__res_high_po W=2 L=2.65
 XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=21.08 L=21.08
 XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=16.11 L=16.11
