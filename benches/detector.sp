@@ -15,10 +15,7 @@ Rload port2 0 50
 
 * MODE SELECTS
 * detector mode: sel_det and det_en high, sel_bias low
-Vbias bias_in 0 0
-Rbias bias_in bias_drv 100
-Vdet det_in 0 {vdd}
-Rdet det_in det_drv 100
+.param bias_level=0 det_level={vdd}
 
 .control
 set num_threads=1

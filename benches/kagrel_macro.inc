@@ -3,8 +3,12 @@
 .include package/kagrel_package.spice
 
 * MODE SELECTS
-* each bench drives bias_drv and det_drv through its own source resistor; the buffers run
-* on the macro's vdd as the controller's will
+* each bench sets bias_level and det_level; the buffers run on the macro's vdd as the
+* controller's will
+Vbias bias_in 0 {bias_level}
+Rbias bias_in bias_drv 100
+Vdet det_in 0 {det_level}
+Rdet det_in det_drv 100
 XBUFB bias_drv vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
 XBUFD det_drv vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
 XBUFE det_drv vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2

@@ -10,10 +10,7 @@ Rload port2 0 50
 
 * MODE SELECTS
 * normal mode: every select low
-Vbias bias_in 0 0
-Rbias bias_in bias_drv 100
-Vdet det_in 0 0
-Rdet det_in det_drv 100
+.param bias_level=0 det_level=0
 
 .control
 set num_threads=1
