@@ -15,10 +15,6 @@ build/sizing/.spiceinit:
 	mkdir -p build/sizing
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $@
 
-build/sizing/m0_op_tt.txt: sizing/m0_op.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice cells/kagrel_bias.spice build/sizing/.spiceinit
-	rm -f $@
-	cd build/sizing && ngspice -b ../../$< > m0_op_tt.log 2>&1
-
 build/sizing/m0_op_%.txt: sizing/m0_op_%.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice cells/kagrel_bias.spice build/sizing/.spiceinit
 	rm -f $@
 	cd build/sizing && ngspice -b ../../$< > m0_op_$*.log 2>&1
@@ -49,26 +45,22 @@ test: sizing
 .PHONY: gate-noise compression g3-phase sweeps
 sweeps: gate-noise compression g3-phase
 
-gate-noise:
+# record NAME BENCH CORNERS FILE NOTE: one line of figures for each corner
+define record
 	mkdir -p doc/runs
-	{ echo "# written by make gate-noise: signoff sim signoff/kagrel.toml gate_noise --corner C --schematic"; \
-	  for corner in tt ss_hot ff_hot; do \
-	    $(SIGNOFF) sim signoff/kagrel.toml gate_noise --corner $$corner --schematic | head -n 1; \
-	  done; } > doc/runs/gate_noise.txt
-	cat doc/runs/gate_noise.txt
+	{ echo "# written by make $(1): signoff sim signoff/kagrel.toml $(2) --corner C --schematic, C in $(3)"; \
+	  echo "# $(5)"; \
+	  for corner in $(3); do \
+	    $(SIGNOFF) sim signoff/kagrel.toml $(2) --corner $$corner --schematic | head -n 1; \
+	  done; } > doc/runs/$(4)
+	cat doc/runs/$(4)
+endef
+
+gate-noise:
+	$(call record,gate-noise,gate_noise,tt ss_hot ff_hot,gate_noise.txt,nf_large_db has Rb ten times larger and nf_no_rg_db has M0 gate resistance shorted)
 
 compression:
-	mkdir -p doc/runs
-	{ echo "# written by make compression: signoff sim signoff/kagrel.toml compression --corner ss_cold --schematic"; \
-	  echo "# gain_at_N is the transient power gain in dB at an available input of -35 + 2.5 N dBm"; \
-	  $(SIGNOFF) sim signoff/kagrel.toml compression --corner ss_cold --schematic | head -n 1; } > doc/runs/compression_ss_cold.txt
-	cat doc/runs/compression_ss_cold.txt
+	$(call record,compression,compression,ss_cold,compression_ss_cold.txt,gain_at_N is the transient power gain in dB at an available input of -35 + 2.5 N dBm)
 
 g3-phase:
-	mkdir -p doc/runs
-	{ echo "# written by make g3-phase: signoff sim signoff/kagrel.toml g3_phase --corner C --schematic"; \
-	  echo "# gain_mag_0 and gain_deg_0 at -35 dBm, gain_mag_1 and gain_deg_1 at -25 dBm, output against source emf"; \
-	  for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/kagrel.toml g3_phase --corner $$corner --schematic | head -n 1; \
-	  done; } > doc/runs/g3_phase.txt
-	cat doc/runs/g3_phase.txt
+	$(call record,g3-phase,g3_phase,tt ss_cold ff_hot,g3_phase.txt,gain_mag_N and gain_deg_N are the output against the source emf at -35 dBm (N = 0) and -25 dBm (N = 1))

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "sizing" / "kagrel_sizing.tcl"
 PARAMS = ROOT / "sizing" / "params.txt"
-DECKS = {"tt": "m0_op.sp", "ss_hot": "m0_op_ss_hot.sp", "ff_cold": "m0_op_ff_cold.sp"}
+DECKS = {"tt": "m0_op_tt.sp", "ss_hot": "m0_op_ss_hot.sp", "ff_cold": "m0_op_ff_cold.sp"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 BOLTZMANN = 1.380649e-23
 
@@ -93,7 +93,7 @@ def test_operating_point_at_tt(operating_points):
 
 
 def test_wrong_kit_section_fails(tmp_path):
-    deck = (ROOT / "sizing" / "m0_op.sp").read_text().replace(
+    deck = (ROOT / "sizing" / "m0_op_tt.sp").read_text().replace(
         "sky130.lib.spice tt", "sky130.lib.spice nokit").replace(
         ".include m0_op.inc", f".include {ROOT / 'sizing' / 'm0_op.inc'}")
     (tmp_path / "nokit.sp").write_text(deck)
