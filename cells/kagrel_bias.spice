@@ -1,4 +1,4 @@
-.subckt kagrel_bias iref gate vb vdd vss
+.subckt kagrel_bias iref gate vb vss
 
 * REFERENCE
 * two of M0's 3 um fingers, so M0 runs at 45 times iref
@@ -8,15 +8,15 @@ XCREF iref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * ISOLATION
 * Rb must stay 50 times above the gate node's source-side parallel resistance, or its
 * noise current shows in the noise figure
-XRB iref gate vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRB iref gate vss sky130_fd_pr__res_high_po_0p35 l=30
 
 * MONITOR
 * the test pin's 5 pF lands on vb when the bias is read, so a resistor keeps that
 * charge step off the reference and the RF gate
-XRMON iref vb vss sky130_fd_pr__res_high_po W=0.35 L=10
+XRMON iref vb vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * PARASITICS
 * estimated wire loads
-CWVB iref vss 10f
+CWREF iref vss 10f
 
 .ends kagrel_bias

@@ -1,6 +1,6 @@
 .subckt kagrel_core rf_in gate src drain rf_out iref vb vdd vss
 XLNA gate src drain rf_out vdd vss kagrel_lna
-XBIAS iref gate vb vdd vss kagrel_bias
+XBIAS iref gate vb vss kagrel_bias
 XESDIN rf_in vdd vss kagrel_esd_pad
 XESDOUT rf_out vdd vss kagrel_esd_pad
 XCLAMP vdd vss kagrel_esd_clamp

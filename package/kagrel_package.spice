@@ -19,7 +19,13 @@ CPADIN rf_in 0 100f
 * GATE SPIRAL
 * the sizing script found the lowest noise with no spiral (Lg = 0), so a short trace
 * joins the pad to the gate port
-RTRACE rf_in gate 0.1
+RTRACE rf_in gate_feed 0.1
+
+* M0 GATE RESISTANCE
+* The kit's model and a capacitance-only extraction both leave out M0's gate poly and
+* contacts, so it stands here beside the coils: 960 ohm of poly per finger over 12 with
+* both ends contacted, plus 75 ohm of contacts, shared by 90 fingers.
+RGATE gate_feed gate 1.72
 
 * SOURCE BONDS
 * M0's own bonds to the package ground, apart from the vss pair

@@ -5,7 +5,7 @@
 Vsupply supply 0 dc 1.8
 Iref supply iref dc 100u
 Riref supply iref 1meg
-Xbias iref gate vb supply 0 kagrel_bias
+Xbias iref gate vb 0 kagrel_bias
 XM0S mid gate 0 0 sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=78.3 as=78.3 pd=322.2 ps=328.2
 XM1S supply supply mid 0 sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=78.3 as=78.3 pd=322.2 ps=328.2
 

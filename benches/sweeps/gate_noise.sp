@@ -25,10 +25,10 @@ set nf_drawn = "$&nf_db"
 
 * RB TIMES TEN
 * only the body is scaled, and the heads are a few hundred ohms of about 31 kohm
-let rbody = @r.x1.xcore.xbias.xrb.rbody[resistance]
+let rbody = @r.x1.xcore.xbias.xrb.x0.rbody[resistance]
 let rbody_large = 10*rbody
 set rbody_drawn = "$&rbody"
-alter @r.x1.xcore.xbias.xrb.rbody[resistance] = $&rbody_large
+alter @r.x1.xcore.xbias.xrb.x0.rbody[resistance] = $&rbody_large
 noise v(port2) Vsig lin 1 2.44e9 2.44e9
 setplot noise2
 let nf_large_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
@@ -37,8 +37,8 @@ echo "nf_large_db = $&nf_large_db"
 echo "nf_change_db = $&nf_change_db"
 
 * GATE RESISTANCE SHORTED
-alter @r.x1.xcore.xbias.xrb.rbody[resistance] = $rbody_drawn
-alter @r.x1.xcore.xlna.rg[resistance] = 1e-3
+alter @r.x1.xcore.xbias.xrb.x0.rbody[resistance] = $rbody_drawn
+alter @r.xpkg.rgate[resistance] = 1e-3
 noise v(port2) Vsig lin 1 2.44e9 2.44e9
 setplot noise3
 let nf_no_rg_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
