@@ -27,9 +27,13 @@ sizing: build/sizing/kagrel_sizing.txt
 	cat $<
 
 # TYPICAL-CORNER BENCHES
+# Each bench's whole output goes to build/benches first, because a pipe into head
+# would hide a failed run behind head's own status.
 benches:
+	mkdir -p build/benches
 	set -e; for bench in $(TT_BENCHES); do \
-	  $(SIGNOFF) sim signoff/kagrel.toml $$bench --corner tt | head -n 1; \
+	  $(SIGNOFF) sim signoff/kagrel.toml $$bench --corner tt > build/benches/$$bench.txt; \
+	  head -n 1 build/benches/$$bench.txt; \
 	done
 
 # CI
@@ -47,13 +51,16 @@ sweeps: gate-noise compression g3-phase
 
 # record NAME BENCH CORNERS FILE NOTE: one line of figures for each corner
 define record
-	mkdir -p doc/runs
+	mkdir -p doc/runs build/runs
 	{ echo "# written by make $(1): signoff sim signoff/kagrel.toml $(2) --corner C --schematic, C in $(3)"; \
-	  echo "# $(5)"; \
-	  for corner in $(3); do \
-	    $(SIGNOFF) sim signoff/kagrel.toml $(2) --corner $$corner --schematic | head -n 1; \
-	  done; } > doc/runs/$(4)
-	cat doc/runs/$(4)
+	  echo "# $(5)"; } > doc/runs/$(4)
+	status=0; for corner in $(3); do \
+	  if $(SIGNOFF) sim signoff/kagrel.toml $(2) --corner $$corner --schematic > build/runs/$(2)_$$corner.txt; then \
+	    head -n 1 build/runs/$(2)_$$corner.txt >> doc/runs/$(4); \
+	  else \
+	    echo "$(2) $$corner: FAILED, $$(head -n 1 build/runs/$(2)_$$corner.txt)" >> doc/runs/$(4); status=1; \
+	  fi; \
+	done; cat doc/runs/$(4); exit $$status
 endef
 
 gate-noise:
@@ -63,4 +70,4 @@ compression:
 	$(call record,compression,compression,ss_cold,compression_ss_cold.txt,gain_at_N is the transient power gain in dB at an available input of -35 + 2.5 N dBm)
 
 g3-phase:
-	$(call record,g3-phase,g3_phase,tt ss_cold ff_hot,g3_phase.txt,gain_mag_N and gain_deg_N are the output against the source emf at -35 dBm (N = 0) and -25 dBm (N = 1))
+	$(call record,g3-phase,g3_phase,tt ss_cold ff_hot,g3_phase.txt,gain_mag_N and gain_mdeg_N (millidegrees) are the output against the source emf at -35 dBm (N = 0) and -25 dBm (N = 1))

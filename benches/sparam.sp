@@ -28,6 +28,8 @@ sp dec 40 0.1e9 10e9
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let kfactor = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1))
 let k_min = vecmin(kfactor)
+let delta_max = vecmax(mag(delta))
 echo "k_min = $&k_min"
+echo "delta_max = $&delta_max"
 .endc
 .end
