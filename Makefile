@@ -46,8 +46,9 @@ test: sizing
 
 # RECORDED SWEEPS
 # Each writes its figures to doc/runs, whatever they show, for the design review record.
-.PHONY: gate-noise compression g3-phase sweeps
-sweeps: gate-noise compression g3-phase
+.PHONY: gate-noise compression g3-phase mismatch crossings sweeps
+sweeps: gate-noise compression g3-phase mismatch crossings
+JOBS ?= $(shell nproc)
 
 # record NAME BENCH CORNERS FILE NOTE: one line of figures for each corner
 define record
@@ -71,3 +72,27 @@ compression:
 
 g3-phase:
 	$(call record,g3-phase,g3_phase,tt ss_cold ff_hot,g3_phase.txt,gain_mag_N and gain_mdeg_N (millidegrees) are the output against the source emf at -35 dBm (N = 0) and -25 dBm (N = 1))
+
+# figures of the 16 fixed-seed samples at tt, beside the locked mismatch rows
+mismatch:
+	mkdir -p doc/runs build/runs
+	echo "# written by make mismatch: signoff sim signoff/kagrel.toml sparam noise detector --corner tt" > doc/runs/mismatch_tt.txt
+	echo "# m0_id_ma is M0's drain current, read in its source bonds" >> doc/runs/mismatch_tt.txt
+	status=0; $(SIGNOFF) sim signoff/kagrel.toml sparam noise detector --corner tt -j $(JOBS) > build/runs/mismatch_tt.txt || status=1; \
+	grep -v '^Not a sign-off' build/runs/mismatch_tt.txt >> doc/runs/mismatch_tt.txt; \
+	cat doc/runs/mismatch_tt.txt; exit $$status
+
+# CROSSINGS
+# each block's shortest bench once at the corners of signoff/crossings, where the
+# supply and temperature ranges cross the process and passive corners
+CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_cold,ff_high_rc_hot
+CROSSING_BENCHES := sparam noise esd power detector detector_corner
+
+crossings:
+	mkdir -p doc/runs build/runs
+	echo "# written by make crossings: signoff sim signoff/crossings/kagrel_crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0" > doc/runs/crossings.txt
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim signoff/crossings/kagrel_crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	    > build/runs/crossings_$$bench.txt || { status=1; echo "$$bench: FAILED" >> doc/runs/crossings.txt; }; \
+	  grep -v '^Not a sign-off' build/runs/crossings_$$bench.txt >> doc/runs/crossings.txt; \
+	done; cat doc/runs/crossings.txt; exit $$status

@@ -13,11 +13,12 @@ Rload port2 0 50
 
 .control
 set num_threads=1
-save i(Vdd) v(supply)
+save i(Vdd) v(supply) v(test_pin) v(x1.vb)
 
 * NORMAL
 tran 50p 200n 0 50p
 meas tran idd_normal avg i(Vdd) from=150n to=200n
+meas tran pin_normal avg v(test_pin) from=150n to=200n
 let vhigh = v(supply)[0]
 set high = "$&vhigh"
 let power_normal_mw = -idd_normal*$high*1e3
@@ -26,6 +27,8 @@ let power_normal_mw = -idd_normal*$high*1e3
 alter Vbias dc = $high
 tran 50p 200n 0 50p
 meas tran idd_bias avg i(Vdd) from=150n to=200n
+meas tran pin_bias avg v(test_pin) from=150n to=200n
+meas tran vb_bias avg v(x1.vb) from=150n to=200n
 let power_bias_mw = -idd_bias*$high*1e3
 
 * DETECTOR
@@ -33,6 +36,7 @@ alter Vbias dc=0
 alter Vdet dc = $high
 tran 50p 200n 0 50p
 meas tran idd_detector avg i(Vdd) from=150n to=200n
+meas tran pin_detector avg v(test_pin) from=150n to=200n
 let power_detector_mw = -idd_detector*$high*1e3
 
 let power_mw = max(tran1.power_normal_mw, max(tran2.power_bias_mw, tran3.power_detector_mw))
@@ -40,5 +44,13 @@ echo "power_normal_mw = $&tran1.power_normal_mw"
 echo "power_bias_mw = $&tran2.power_bias_mw"
 echo "power_detector_mw = $&power_detector_mw"
 echo "power_mw = $&power_mw"
+
+* TEST PIN IN EACH MODE
+let pin_normal_mv = 1e3*tran1.pin_normal
+let pin_bias_error_mv = 1e3*(tran2.pin_bias - tran2.vb_bias)
+let pin_detector_mv = 1e3*pin_detector
+echo "pin_normal_mv = $&pin_normal_mv"
+echo "pin_bias_error_mv = $&pin_bias_error_mv"
+echo "pin_detector_mv = $&pin_detector_mv"
 .endc
 .end

@@ -14,6 +14,12 @@ Vp2 port2 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 
+* BIAS
+* M0's current is read where it leaves through its own source bonds
+op
+let m0_id_ma = 1e3*(@l.xpkg.ls1[i] + @l.xpkg.ls2[i])
+echo "m0_id_ma = $&m0_id_ma"
+
 * IN BAND
 sp lin 17 2.40e9 2.48e9
 let s21db = db(S_2_1)
