@@ -47,7 +47,7 @@ echo "power_mw = $&power_mw"
 
 * TEST PIN IN EACH MODE
 let pin_normal_mv = 1e3*tran1.pin_normal
-let pin_bias_error_mv = 1e3*(tran2.pin_bias - tran2.vb_bias)
+let pin_bias_error_mv = 1e3*abs(tran2.pin_bias - tran2.vb_bias)
 let pin_detector_mv = 1e3*pin_detector
 echo "pin_normal_mv = $&pin_normal_mv"
 echo "pin_bias_error_mv = $&pin_bias_error_mv"

@@ -15,9 +15,10 @@ XNORP1 nor_mid sel_bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.
 XNORP2 normal sel_det nor_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BIAS GATE
-* vb already has about 10 kohm in series, so a few kohm here is enough at mid-rail
-XTBN vb sel_bias test_pin vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
-XTBP vb bias_b test_pin vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+* vb sits near 0.85 V at ss_cold with a 1.62 V supply, where both halves of the gate are
+* barely on, and the meter's 1 Mohm draws about 0.8 uA through it
+XTBN vb sel_bias test_pin vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
+XTBP vb bias_b test_pin vdd sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=8 ad=18.56 as=18.56 pd=68.64 ps=84.64
 
 * DETECTOR GATE
 * a few hundred ohms into the 5 pF pin load, well below the follower's 1/gm
