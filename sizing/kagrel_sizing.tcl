@@ -3,8 +3,8 @@
 # in a 0.13 um RFCMOS Technology", Section II, extended with the losses of every
 # part. The device noise follows T. H. Lee, "The Design of CMOS Radio-Frequency
 # Integrated Circuits", chapter on LNA design (channel and induced gate noise
-# with their correlation). vdd, vss and the bias node are AC grounds here. The
-# cascode gate is not, because its bypass is small on purpose.
+# with their correlation). vdd and vss sit on their bonds as in the fixture, and
+# the bias reference is an AC ground.
 
 package require Tcl 8.6
 
@@ -81,24 +81,33 @@ proc require_positive {values names source} {
 }
 
 set parameter_names {
-    frequency source_resistance target_gain_db tank_cap_ratio
-    pad_cap esd_cap bond_inductance bond_q gate_bond_length output_bond_length
+    frequency band_low band_high source_resistance target_gain_db tap_cap
+    pad_cap bond_inductance bond_q gate_bond_length output_bond_length
     source_bond_min_length source_bond_max_length source_bond_min_count source_bond_max_count
-    spiral_q board_coil_q board_cap_q dc_block
+    supply_bond_length supply_bond_count
+    spiral_q board_coil_q board_cap_q dc_block gate_trace_resistance
     poly_sheet gate_finger_width gate_length gate_fingers gate_contact bias_resistor
-    cascode_bypass cascode_bias_resistor
+    cascode_bypass cascode_bias_resistor tap_bias_resistor
+    supply_decoupling snubber_resistance snubber_cap
     gate_wire_cap source_wire_cap mid_wire_cap drain_wire_cap tap_wire_cap
     noise_alpha gate_noise_ratio noise_correlation
-    total_gate_cap_min total_gate_cap_max gate_coil_max intermediate_min intermediate_max
+    cex_max gate_coil_max intermediate_min intermediate_max
 }
-set operating_point_names {gm cgg cgd gds gm1 gmb1 cd1 gd1 gamma_eff cesd_in gesd_in cesd_tap gesd_tap}
+set operating_point_names {
+    gm cgg cgd gds gm1 gmb1 cd1 gd1 gamma_eff
+    cesd_in_vss gesd_in_vss cesd_in_vdd gesd_in_vdd cesd_tap_vss gesd_tap_vss cesd_tap_vdd gesd_tap_vdd
+    cdet_drain gdet_drain mim_cap poly_res
+}
 
-# Y-parameters of M0 (y0) and M1 (y1) at 2.44 GHz, body at AC ground. These carry
-# signs, so they are only required to be present.
+# Y-parameters of M0 (y0) and M1 (y1) at 2.44 GHz, gate, drain, source and body.
+# These carry signs, so they are only required to be present.
+set device_terminals {g d s b}
 set admittance_names {}
 foreach device {y0 y1} {
-    foreach pair {gg gd gs dg dd ds sg sd ss} {
-        lappend admittance_names ${device}_${pair}_re ${device}_${pair}_im
+    foreach into $device_terminals {
+        foreach driven $device_terminals {
+            lappend admittance_names ${device}_${into}${driven}_re ${device}_${into}${driven}_im
+        }
     }
 }
 
@@ -113,6 +122,7 @@ proc require_present {values names source} {
 # Cgs and Cgd come from the Y-parameters, because the BSIM operating-point
 # cgs is negative here and its cgd leaves out the overlap.
 proc device_values {op} {
+    global device_terminals
     set cgs [expr {[dict get $op cgg] - [dict get $op cgd]}]
     if {$cgs <= 0} {
         error "operating point: cgg is not larger than cgd"
@@ -120,12 +130,25 @@ proc device_values {op} {
     dict set op cgs $cgs
     foreach device {y0 y1} {
         set block {}
-        foreach pair {gg gd gs dg dd ds sg sd ss} {
-            lappend block [list [dict get $op ${device}_${pair}_re] [dict get $op ${device}_${pair}_im]]
+        foreach into $device_terminals {
+            foreach driven $device_terminals {
+                lappend block [list [dict get $op ${device}_${into}${driven}_re] [dict get $op ${device}_${into}${driven}_im]]
+            }
         }
         dict set op $device $block
     }
     return $op
+}
+
+# Measured admittances are taken at the centre frequency. Their susceptances are
+# scaled with frequency for the band edges, which holds while the band is a small
+# fraction of fT.
+proc scaled_block {block ratio} {
+    lmap entry $block { list [lindex $entry 0] [expr {[lindex $entry 1]*$ratio}] }
+}
+
+proc measured {op conductance capacitance w} {
+    list [dict get $op $conductance] [expr {$w*[dict get $op $capacitance]}]
 }
 
 # GATE RESISTANCE
@@ -184,7 +207,7 @@ proc lmatch {rs rload xload w} {
 #   admittance NAME N1 N2 Y GROUP KELVIN
 #   vccs NAME NP NN CP CN G       G*(v(CP)-v(CN)) leaves NP and enters NN
 #   device NAME D S G SID SIG C GROUP  channel noise D to S, gate noise into G from S
-#   yblock NAME {G D S} Y             Y lists YGG YGD YGS YDG YDD YDS YSG YSD YSS, noiseless
+#   yblock NAME {G D S B} Y           Y lists YGG YGD YGS YGB YDG ... YBB row by row, noiseless
 # An empty GROUP makes a noiseless element. Node 0 is ground.
 proc node_index {nodes_var name} {
     upvar $nodes_var nodes
@@ -371,10 +394,12 @@ proc device_noise {op parameters kelvin} {
 # NETWORK
 # design holds cex lg ls_count ls_length lm cm and, for the full network,
 # ld rd c1 c2. Without ld the drain is held by a noiseless 1 ohm so that the
-# input part alone can be ranked.
-proc network {parameters op design} {
+# input part alone can be ranked. The nodes and their returns follow the cell and
+# the fixture, with vdd and vss on their bonds and the bench supply as AC ground.
+proc network {parameters op design {f ""}} {
     global reference_kelvin
-    set f [dict get $parameters frequency]
+    set centre [dict get $parameters frequency]
+    if {$f eq ""} { set f $centre }
     set w [expr {2*acos(-1)*$f}]
     set kelvin [expr {[dict get $parameters temperature] + 273.15}]
     set rs [dict get $parameters source_resistance]
@@ -384,50 +409,64 @@ proc network {parameters op design} {
     set spiral_q [dict get $parameters spiral_q]
     set rg [gate_resistance [dict get $parameters poly_sheet] [dict get $parameters gate_finger_width] \
         [dict get $parameters gate_length] [dict get $parameters gate_fingers] [dict get $parameters gate_contact]]
-    set esd_c [dict get $parameters esd_cap]
-    set esd_in [list [expr {$esd_c*[dict get $op gesd_in]/[dict get $op cesd_in]}] \
-        [expr {$w*($esd_c*[dict get $op cesd_in]/[dict get $op cesd_tt_in])}]]
-    set esd_tap [list [expr {$esd_c*[dict get $op gesd_tap]/[dict get $op cesd_tap]}] \
-        [expr {$w*($esd_c*[dict get $op cesd_tap]/[dict get $op cesd_tt_tap])}]]
     set pad [list 0.0 [expr {$w*[dict get $parameters pad_cap]}]]
+    set elements {}
+
+    # the cell's own MIM capacitors and poly resistors at this corner, against tt
+    set cap_scale [value_or $op cap_scale 1.0]
+    set res_scale [value_or $op res_scale 1.0]
 
     # source and board match
-    set elements {}
     lappend elements [list admittance source in 0 [list [expr {1.0/$rs}] 0.0] source $reference_kelvin]
     lappend elements [list impedance cdc_in in b [capacitor [dict get $parameters dc_block] $board_cap_q $w] source_network $kelvin]
     lappend elements [list impedance cm b 0 [capacitor [dict get $design cm] $board_cap_q $w] source_network $kelvin]
     lappend elements [list impedance lm b p [coil [dict get $design lm] [dict get $parameters board_coil_q] $w] source_network $kelvin]
 
-    # gate bond, pad, ESD, spiral
+    # gate bond, pad and ESD
     lappend elements [list impedance gate_bond p rf_in [coil [expr {$bond_l*[dict get $parameters gate_bond_length]}] $bond_q $w] bonds $kelvin]
     lappend elements [list admittance pad_in rf_in 0 $pad {} $kelvin]
-    lappend elements [list admittance esd_in rf_in 0 $esd_in pad_esd $kelvin]
+    lappend elements [list admittance esd_in_vss rf_in vss [measured $op gesd_in_vss cesd_in_vss $w] pad_esd $kelvin]
+    lappend elements [list admittance esd_in_vdd rf_in vdd [measured $op gesd_in_vdd cesd_in_vdd $w] pad_esd $kelvin]
+
+    # trace and any spiral, then M0's gate resistance
     if {[dict get $design lg] > 0} {
-        lappend elements [list impedance lg rf_in gate [coil [dict get $design lg] $spiral_q $w] lg $kelvin]
+        lappend elements [list impedance lg rf_in spiral [coil [dict get $design lg] $spiral_q $w] lg $kelvin]
+        lappend elements [list impedance trace spiral gate_feed [list [dict get $parameters gate_trace_resistance] 0.0] lg $kelvin]
     } else {
-        lappend elements [list impedance lg rf_in gate {1e-9 0.0} {} $kelvin]
+        lappend elements [list impedance trace rf_in gate_feed [list [dict get $parameters gate_trace_resistance] 0.0] lg $kelvin]
     }
+    lappend elements [list impedance rg gate_feed gate [list $rg 0.0] gate_resistance $kelvin]
 
     # gate node, input device, source bonds
-    # M0 is its measured Y-parameters with the body at vss, and its noise is a separate
-    # source pair, so Cgb lands on ground and gmb works against the source swing.
-    lappend elements [list admittance rb gate 0 [list [expr {1.0/[dict get $parameters bias_resistor]}] 0.0] rb $kelvin]
-    lappend elements [list admittance wire_gate gate 0 [list 0.0 [expr {$w*[dict get $parameters gate_wire_cap]}]] {} $kelvin]
-    lappend elements [list impedance rg gate g0 [list $rg 0.0] gate_resistance $kelvin]
-    lappend elements [list admittance cex g0 src [list 0.0 [expr {$w*[dict get $design cex]}]] {} $kelvin]
-    lappend elements [list yblock m0 {g0 x src} [dict get $op y0]]
+    # M0 is its measured Y-parameters with the body on vss, and its noise is a separate
+    # source pair. Rb returns through the reference's decoupling, which sits on vss.
+    lappend elements [list admittance rb gate vss [list [expr {1.0/($res_scale*[dict get $parameters bias_resistor])}] 0.0] rb $kelvin]
+    lappend elements [list admittance wire_gate gate vss [list 0.0 [expr {$w*[dict get $parameters gate_wire_cap]}]] {} $kelvin]
+    lappend elements [list admittance cex gate src [list 0.0 [expr {$w*$cap_scale*[dict get $design cex]}]] {} $kelvin]
+    lappend elements [list yblock m0 {gate x src vss} [scaled_block [dict get $op y0] [expr {$f/$centre}]]]
     lassign [device_noise $op $parameters $kelvin] sid sig correlation
-    lappend elements [list device m0_noise x src g0 $sid $sig $correlation device]
-    lappend elements [list admittance wire_src src 0 [list 0.0 [expr {$w*[dict get $parameters source_wire_cap]}]] {} $kelvin]
+    lappend elements [list device m0_noise x src gate $sid $sig $correlation device]
+    lappend elements [list admittance wire_src src vss [list 0.0 [expr {$w*[dict get $parameters source_wire_cap]}]] {} $kelvin]
     set ls [expr {$bond_l*[dict get $design ls_length]/[dict get $design ls_count]}]
     lappend elements [list impedance ls src 0 [coil $ls $bond_q $w] bonds $kelvin]
 
     # cascode, noiseless, with its gate on the small bypass and the bias resistor
-    lappend elements [list admittance wire_mid x 0 [list 0.0 [expr {$w*[dict get $parameters mid_wire_cap]}]] {} $kelvin]
-    lappend elements [list yblock m1 {cas drain x} [dict get $op y1]]
-    lappend elements [list admittance cascode_bypass cas 0 [list 0.0 [expr {$w*[dict get $parameters cascode_bypass]}]] {} $kelvin]
-    lappend elements [list admittance cascode_bias cas 0 [list [expr {1.0/[dict get $parameters cascode_bias_resistor]}] 0.0] cascode $kelvin]
-    lappend elements [list admittance wire_drain drain 0 [list 0.0 [expr {$w*[dict get $parameters drain_wire_cap]}]] {} $kelvin]
+    lappend elements [list admittance wire_mid x vss [list 0.0 [expr {$w*[dict get $parameters mid_wire_cap]}]] {} $kelvin]
+    lappend elements [list yblock m1 {cas drain x vss} [scaled_block [dict get $op y1] [expr {$f/$centre}]]]
+    lappend elements [list admittance cascode_bypass cas vss [list 0.0 [expr {$w*$cap_scale*[dict get $parameters cascode_bypass]}]] {} $kelvin]
+    lappend elements [list admittance cascode_bias cas vdd [list [expr {1.0/($res_scale*[dict get $parameters cascode_bias_resistor])}] 0.0] cascode $kelvin]
+    lappend elements [list admittance wire_drain drain vss [list 0.0 [expr {$w*[dict get $parameters drain_wire_cap]}]] {} $kelvin]
+    lappend elements [list admittance detector drain vss [measured $op gdet_drain cdet_drain $w] detector $kelvin]
+
+    # supply
+    # Both rails return through their bonds. The decoupling and the snubber join them
+    # on chip, and the tank's current flows in all of these.
+    set supply_l [expr {$bond_l*[dict get $parameters supply_bond_length]/[dict get $parameters supply_bond_count]}]
+    lappend elements [list impedance vdd_bonds vdd 0 [coil $supply_l $bond_q $w] supply $kelvin]
+    lappend elements [list impedance vss_bonds vss 0 [coil $supply_l $bond_q $w] supply $kelvin]
+    lappend elements [list admittance decoupling vdd vss [list 0.0 [expr {$w*$cap_scale*[dict get $parameters supply_decoupling]}]] {} $kelvin]
+    lappend elements [list impedance snubber vdd vss [list [expr {$res_scale*[dict get $parameters snubber_resistance]}] \
+        [expr {-1.0/($w*$cap_scale*[dict get $parameters snubber_cap])}]] supply $kelvin]
 
     if {![dict exists $design ld]} {
         lappend elements [list admittance drain_hold drain 0 {1.0 0.0} {} $kelvin]
@@ -435,29 +474,37 @@ proc network {parameters op design} {
     }
 
     # tank, tap and output
-    lappend elements [list impedance ld drain 0 [coil [dict get $design ld] $spiral_q $w] tank $kelvin]
-    lappend elements [list admittance rd drain 0 [list [expr {1.0/[dict get $design rd]}] 0.0] tank $kelvin]
-    lappend elements [list admittance c1 drain tap [list 0.0 [expr {$w*[dict get $design c1]}]] {} $kelvin]
-    lappend elements [list admittance c2 tap 0 [list 0.0 [expr {$w*[dict get $design c2]}]] {} $kelvin]
+    set tap_bias [list [expr {1.0/($res_scale*[dict get $parameters tap_bias_resistor])}] 0.0]
+    lappend elements [list impedance ld vdd drain [coil [dict get $design ld] $spiral_q $w] tank $kelvin]
+    lappend elements [list admittance rd drain vdd [list [expr {1.0/($res_scale*[dict get $design rd])}] 0.0] tank $kelvin]
+    lappend elements [list admittance c1 drain tap [list 0.0 [expr {$w*$cap_scale*[dict get $design c1]}]] {} $kelvin]
+    lappend elements [list admittance c2 tap vss [list 0.0 [expr {$w*$cap_scale*[dict get $design c2]}]] {} $kelvin]
+    lappend elements [list admittance tap_top tap vdd $tap_bias tank $kelvin]
+    lappend elements [list admittance tap_bottom tap vss $tap_bias tank $kelvin]
     lappend elements [list admittance pad_tap tap 0 $pad {} $kelvin]
-    lappend elements [list admittance wire_tap tap 0 [list 0.0 [expr {$w*[dict get $parameters tap_wire_cap]}]] {} $kelvin]
-    lappend elements [list admittance esd_tap tap 0 $esd_tap pad_esd $kelvin]
+    lappend elements [list admittance wire_tap tap vss [list 0.0 [expr {$w*[dict get $parameters tap_wire_cap]}]] {} $kelvin]
+    lappend elements [list admittance esd_tap_vss tap vss [measured $op gesd_tap_vss cesd_tap_vss $w] pad_esd $kelvin]
+    lappend elements [list admittance esd_tap_vdd tap vdd [measured $op gesd_tap_vdd cesd_tap_vdd $w] pad_esd $kelvin]
     lappend elements [list impedance output_bond tap q [coil [expr {$bond_l*[dict get $parameters output_bond_length]}] $bond_q $w] bonds $kelvin]
     lappend elements [list impedance cdc_out q out [capacitor [dict get $parameters dc_block] $board_cap_q $w] tank $kelvin]
     lappend elements [list admittance load out 0 [list [expr {1.0/$rs}] 0.0] {} $kelvin]
     return $elements
 }
 
-# Impedance into the gate branch (Rg, M0, Cex, Ls and the drain side), without
-# Rb and the gate wire. The cascode passes the drain load back to M0's drain, so
-# the branch is taken with the tank in place.
-proc gate_branch_impedance {parameters op design} {
-    set elements {}
-    foreach element [network $parameters $op $design] {
-        if {[lindex $element 1] ni {source cdc_in cm lm gate_bond pad_in esd_in lg rb wire_gate}} {
-            lappend elements $element
-        }
+proc without {elements names} {
+    set kept {}
+    foreach element $elements {
+        if {[lindex $element 1] ni $names} { lappend kept $element }
     }
+    return $kept
+}
+
+# Impedance into the gate port of the cell: Rb, the gate wire, Cex, M0 and all that
+# lies behind it. The cascode passes the drain load back to M0's drain, so the port
+# is taken with the tank in place.
+proc gate_port_impedance {parameters op design} {
+    set elements [without [network $parameters $op $design] \
+        {source cdc_in cm lm gate_bond pad_in esd_in_vss esd_in_vdd lg trace rg}]
     lassign [drive $elements gate] nodes voltages
     node_value $nodes $voltages gate
 }
@@ -545,10 +592,10 @@ proc solve_match {parameters chip} {
     error "input match did not converge"
 }
 
-# One candidate of the search: returns the design and its input noise factor.
-proc input_candidate {parameters op ct lg rint} {
-    set cex [expr {$ct - [dict get $op cgs]}]
-    if {$cex <= 0} { error "Cgs alone exceeds Cgs+Cex of [expr {$ct*1e12}] pF" }
+# SEARCH
+# One candidate: returns the design and its input noise factor.
+proc input_candidate {parameters op cex lg rint} {
+    set ct [expr {$cex + [dict get $op cgs]}]
     set ls [source_inductance $rint [dict get $op gm] $ct]
     lassign [source_bonds $ls $parameters] count length
     set design [dict create cex $cex lg $lg ls_count $count ls_length $length rint $rint]
@@ -567,24 +614,37 @@ proc grid {low high count} {
     return $points
 }
 
-# Coarse grid, then a finer grid around the best point. Candidates whose Ls
-# no bond set can build, or whose match fails, drop out.
+proc search_bounds {parameters} {
+    dict create \
+        cex [list 0.0 [dict get $parameters cex_max]] \
+        lg [list 0.0 [dict get $parameters gate_coil_max]] \
+        rint [list [dict get $parameters intermediate_min] [dict get $parameters intermediate_max]]
+}
+
+# Which bound, if any, a searched value lies on
+proc bound_side {value bounds} {
+    lassign $bounds low high
+    set tolerance [expr {1e-9*($high - $low)}]
+    if {abs($value - $low) <= $tolerance} { return low }
+    if {abs($value - $high) <= $tolerance} { return high }
+    return none
+}
+
+# A coarse grid over the whole window, then grids that halve around the best point.
+# Candidates whose Ls no bond set can build, or whose match fails, drop out.
 proc search_input {parameters op} {
-    set ct_low [dict get $parameters total_gate_cap_min]
-    set ct_high [dict get $parameters total_gate_cap_max]
-    set lg_high [dict get $parameters gate_coil_max]
-    set r_low [dict get $parameters intermediate_min]
-    set r_high [dict get $parameters intermediate_max]
+    set bounds [search_bounds $parameters]
+    set windows $bounds
+    set counts {cex 9 lg 5 rint 9}
     set best {}
     set best_factor Inf
     set first_refusal ""
-    set windows [list [list $ct_low $ct_high 7 0 $lg_high 5 $r_low $r_high 7]]
-    for {set pass 0} {$pass < 2} {incr pass} {
-        lassign [lindex $windows end] c0 c1 cn l0 l1 ln r0 r1 rn
-        foreach ct [grid $c0 $c1 $cn] {
-            foreach lg [grid $l0 $l1 $ln] {
-                foreach rint [grid $r0 $r1 $rn] {
-                    if {[catch {input_candidate $parameters $op $ct $lg $rint} result]} {
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set points [dict map {name window} $windows { grid {*}$window [dict get $counts $name] }]
+        foreach cex [dict get $points cex] {
+            foreach lg [dict get $points lg] {
+                foreach rint [dict get $points rint] {
+                    if {[catch {input_candidate $parameters $op $cex $lg $rint} result]} {
                         if {$first_refusal eq "" && [string match "Ls of*shorter*" $result]} {
                             set first_refusal $result
                         }
@@ -593,64 +653,64 @@ proc search_input {parameters op} {
                     lassign $result design factor
                     if {$factor < $best_factor} {
                         set best_factor $factor
-                        set best [list $design $ct]
+                        set best $design
                     }
                 }
             }
         }
         if {$best eq ""} break
-        lassign $best design ct
-        set lg [dict get $design lg]
-        set rint [dict get $design rint]
-        set dc [expr {($ct_high - $ct_low)/6.0}]
-        set dl [expr {$lg_high/4.0}]
-        set dr [expr {($r_high - $r_low)/6.0}]
-        lappend windows [list [expr {max($ct_low, $ct - $dc)}] [expr {min($ct_high, $ct + $dc)}] 5 \
-            [expr {max(0.0, $lg - $dl)}] [expr {min($lg_high, $lg + $dl)}] 5 \
-            [expr {max($r_low, $rint - $dr)}] [expr {min($r_high, $rint + $dr)}] 5]
+
+        # one step of this grid either side of the best point, inside the bounds
+        set windows [dict map {name window} $windows {
+            lassign $window low high
+            lassign [dict get $bounds $name] floor ceiling
+            set step [expr {($high - $low)/([dict get $counts $name] - 1.0)}]
+            set value [dict get $best $name]
+            list [expr {max($floor, $value - $step)}] [expr {min($ceiling, $value + $step)}]
+        }]
+        set counts {cex 5 lg 5 rint 5}
     }
     if {$best eq ""} {
         if {$first_refusal ne ""} {
             # every Ls in the window was too short, so the longest one is reported
-            set longest [source_inductance $r_high [dict get $op gm] $ct_high]
-            source_bonds $longest $parameters
+            set ct [expr {[dict get $op cgs] + [lindex [dict get $bounds cex] 1]}]
+            source_bonds [source_inductance [lindex [dict get $bounds rint] 1] [dict get $op gm] $ct] $parameters
         }
         error "no input design in the search window can be matched"
     }
-    lindex $best 0
+    return $best
 }
 
 # DRAIN TANK
-# Ld resonates with tank_cap_ratio times the capacitance that the cascode leaves at
-# the drain, so the corner spread of that capacitance moves the tank by a percent or
-# two. Rd, C1 and C2 are then solved for a 50 ohm output and the target gain.
-proc tank_figures {parameters op design} {
-    set elements [network $parameters $op $design]
+# C2 is given, because with the output bond it sets a resonance near 5 GHz that
+# takes Rollett K below 1 when C2 grows. Ld, Rd and C1 are then solved for a 50 ohm
+# output and the target gain, from a tank that starts at three times the capacitance
+# that the cascode leaves at the drain.
+proc gain_db {parameters op design f} {
+    db20 [dict get [port_figures $parameters [network $parameters $op $design $f]] s21]
+}
+
+proc output_impedance {parameters op design f} {
     set rs [dict get $parameters source_resistance]
-    lassign [drive $elements out] nodes voltages
-    set total [node_value $nodes $voltages out]
-    set zout [cinv [csub [cinv $total] [list [expr {1.0/$rs}] 0.0]]]
-    set gain [port_figures $parameters $elements]
-    list $zout [expr {10*log10([cabs2 [dict get $gain s21]])}]
+    lassign [drive [network $parameters $op $design $f] out] nodes voltages
+    cinv [csub [cinv [node_value $nodes $voltages out]] [list [expr {1.0/$rs}] 0.0]]
 }
 
 proc solve_tank {parameters op design} {
     set rs [dict get $parameters source_resistance]
     set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
     set target [dict get $parameters target_gain_db]
+    set design [dict remove $design ld rd c1 c2]
 
     # drain admittance that the cascode and the input network leave
     set held [network $parameters $op $design]
-    set open {}
-    foreach element $held {
-        if {[lindex $element 1] ne "drain_hold"} { lappend open $element }
-    }
-    lassign [drive $open drain] nodes voltages
+    lassign [drive [without $held drain_hold] drain] nodes voltages
     lassign [cinv [node_value $nodes $voltages drain]] drain_conductance drain_susceptance
     if {$drain_susceptance <= 0} {
         error "the drain is not capacitive without its tank"
     }
-    set ld [expr {1.0/($w*[dict get $parameters tank_cap_ratio]*$drain_susceptance)}]
+    set cd [expr {$drain_susceptance/$w}]
+    set ld [expr {1.0/(3.0*$w*$w*$cd)}]
 
     # starting point from the lossless tapped-C relations
     set transfer [dict get [port_figures $parameters $held] drain_current]
@@ -665,61 +725,87 @@ proc solve_tank {parameters op design} {
     if {$ratio <= 1.05} {
         error "tank resistance of $own ohm is too low for a capacitive tap"
     }
-    set cd [expr {$drain_susceptance/$w}]
-    set c1 [expr {([dict get $parameters tank_cap_ratio] - 1)*$cd*$ratio/($ratio - 1)}]
-    set tap_fixed [expr {[dict get $parameters pad_cap] + [dict get $parameters esd_cap]}]
-    set c2 [expr {max(($ratio - 1)*$c1 - $tap_fixed, 0.2*$c1)}]
-    set u [list [expr {log(1.0/$rest)}] [expr {log($c1)}] [expr {log($c2)}]]
-    dict set design ld $ld
+    set c1 [expr {2.0*$cd*$ratio/($ratio - 1)}]
+    dict set design c2 [dict get $parameters tap_cap]
+    set u [list [expr {log($ld)}] [expr {log(1.0/$rest)}] [expr {log($c1)}]]
 
+    # Newton's method with the step halved until the residual shrinks
+    set residual [tank_residual $parameters $op $design $u]
     for {set step 0} {$step < 60} {incr step} {
-        set residual [tank_residual $parameters $op $design $u]
-        set size [expr {abs([lindex $residual 0])/$rs + abs([lindex $residual 1])/$rs + abs([lindex $residual 2])}]
+        set size [tank_size $residual $rs]
         if {$size < 1e-9} {
-            lassign $u a b c
-            return [dict merge $design [dict create rd [expr {exp($a)}] c1 [expr {exp($b)}] c2 [expr {exp($c)}]]]
+            return [tank_design $design $u]
         }
         set jacobian {}
         for {set k 0} {$k < 3} {incr k} {
             set moved [lreplace $u $k $k [expr {[lindex $u $k] + 1e-6}]]
             set shifted [tank_residual $parameters $op $design $moved]
-            set column {}
-            foreach r0 $residual r1 $shifted { lappend column [expr {($r1 - $r0)/1e-6}] }
-            lappend jacobian $column
+            lappend jacobian [lmap r0 $residual r1 $shifted {expr {($r1 - $r0)/1e-6}}]
         }
-        set delta [solve_real3 $jacobian [lmap r $residual {expr {-$r}}]]
-        set largest [expr {max(abs([lindex $delta 0]), abs([lindex $delta 1]), abs([lindex $delta 2]))}]
+        set delta [solve_real $jacobian [lmap r $residual {expr {-$r}}]]
+        set largest [tcl::mathfunc::max {*}[lmap d $delta {expr {abs($d)}}]]
         if {$largest > 0.3} { set delta [lmap d $delta {expr {$d*0.3/$largest}}] }
-        set u [lmap x $u d $delta {expr {$x + $d}}]
+        for {set halving 0} {$halving < 12} {incr halving} {
+            set trial [lmap x $u d $delta {expr {$x + $d}}]
+            set trial_residual [tank_residual $parameters $op $design $trial]
+            if {[tank_size $trial_residual $rs] < $size} break
+            set delta [lmap d $delta {expr {$d/2.0}}]
+        }
+        set u $trial
+        set residual $trial_residual
     }
     error "drain tank did not converge for a gain of $target dB"
 }
 
+proc tank_size {residual rs} {
+    lassign $residual real imaginary gain
+    expr {abs($real)/$rs + abs($imaginary)/$rs + abs($gain)}
+}
+
+proc tank_design {design u} {
+    lassign [lmap x $u {expr {exp($x)}}] ld rd c1
+    dict merge $design [dict create ld $ld rd $rd c1 $c1]
+}
+
 proc tank_residual {parameters op design u} {
-    lassign $u a b c
-    set trial [dict merge $design [dict create rd [expr {exp($a)}] c1 [expr {exp($b)}] c2 [expr {exp($c)}]]]
-    lassign [tank_figures $parameters $op $trial] zout gain
+    set trial [tank_design $design $u]
+    set zout [output_impedance $parameters $op $trial [dict get $parameters frequency]]
+    set gain [gain_db $parameters $op $trial [dict get $parameters frequency]]
     list [expr {[lindex $zout 0] - [dict get $parameters source_resistance]}] [lindex $zout 1] \
         [expr {$gain - [dict get $parameters target_gain_db]}]
 }
 
-# Cramer's rule; columns holds the three Jacobian columns
-proc solve_real3 {columns rhs} {
-    set det [determinant3 $columns]
-    if {$det == 0} { error "drain tank Jacobian is singular" }
-    set result {}
-    for {set k 0} {$k < 3} {incr k} {
-        lappend result [expr {[determinant3 [lreplace $columns $k $k $rhs]]/$det}]
+# Gaussian elimination with partial pivoting; columns holds the Jacobian's columns
+proc solve_real {columns rhs} {
+    set n [llength $rhs]
+    set rows {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend rows [concat [lmap column $columns {lindex $column $i}] [lindex $rhs $i]]
+    }
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $rows $row $col]) > abs([lindex $rows $pivot $col])} { set pivot $row }
+        }
+        if {[lindex $rows $pivot $col] == 0} { error "drain tank Jacobian is singular" }
+        set swap [lindex $rows $col]
+        lset rows $col [lindex $rows $pivot]
+        lset rows $pivot $swap
+        set head [lindex $rows $col]
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $rows $row $col]/[lindex $head $col]}]
+            lset rows $row [lmap a [lindex $rows $row] b $head {expr {$a - $factor*$b}}]
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rows $row $n]
+        for {set j [expr {$row + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $rows $row $j]*[lindex $result $j]}]
+        }
+        lset result $row [expr {$sum/[lindex $rows $row $row]}]
     }
     return $result
-}
-
-proc determinant3 {columns} {
-    lassign $columns c0 c1 c2
-    lassign $c0 a d g
-    lassign $c1 b e h
-    lassign $c2 c f i
-    expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}
 }
 
 # MATCH WITH THE TANK IN PLACE
@@ -733,7 +819,7 @@ proc settle_design {parameters op design} {
         set moved [expr {max(abs($cm/[dict get $design cm] - 1.0), abs($lm/[dict get $design lm] - 1.0))}]
         dict set design cm $cm
         dict set design lm $lm
-        set design [solve_tank $parameters $op [dict remove $design ld rd c1 c2]]
+        set design [solve_tank $parameters $op $design]
         if {$moved < 1e-7} {
             return $design
         }
@@ -742,10 +828,14 @@ proc settle_design {parameters op design} {
 }
 
 # SOURCE SIDE AT THE GATE NODE
+# The rails count as ground here, so the ESD junctions return directly.
 proc gate_source_impedance {parameters op design} {
     set elements {}
     foreach element [network $parameters $op $design] {
-        if {[lindex $element 1] in {source cdc_in cm lm gate_bond pad_in esd_in lg}} {
+        if {[lindex $element 1] in {source cdc_in cm lm gate_bond pad_in esd_in_vss esd_in_vdd lg trace rg}} {
+            foreach index {2 3} {
+                if {[lindex $element $index] in {vdd vss}} { lset element $index 0 }
+            }
             lappend elements $element
         }
     }
@@ -782,25 +872,24 @@ proc main {arguments} {
         error "the tt operating point is missing"
     }
     foreach corner [dict keys $corners] {
-        dict set corners $corner cesd_tt_in [dict get $corners tt cesd_in]
-        dict set corners $corner cesd_tt_tap [dict get $corners tt cesd_tap]
+        dict set corners $corner cap_scale [expr {[dict get $corners $corner mim_cap]/[dict get $corners tt mim_cap]}]
+        dict set corners $corner res_scale [expr {[dict get $corners $corner poly_res]/[dict get $corners tt poly_res]}]
     }
     set op [dict get $corners tt]
-    set w [expr {2*acos(-1)*[dict get $parameters frequency]}]
 
     # design
     set design [settle_design $parameters $op [search_input $parameters $op]]
     set elements [network $parameters $op $design]
     set ports [port_figures $parameters $elements]
     lassign [noise_factor $elements out] factor terms
-    set zgate [gate_branch_impedance $parameters $op $design]
+    set zgate [gate_port_impedance $parameters $op $design]
     set zsource [gate_source_impedance $parameters $op $design]
     set rp [parallel_resistance [lindex $zsource 0] [lindex $zsource 1]]
     set rb [dict get $parameters bias_resistor]
     set ct [expr {[dict get $op cgs] + [dict get $design cex]}]
     set rg [gate_resistance [dict get $parameters poly_sheet] [dict get $parameters gate_finger_width] \
         [dict get $parameters gate_length] [dict get $parameters gate_fingers] [dict get $parameters gate_contact]]
-    lassign [tank_figures $parameters $op $design] zout
+    set zout [output_impedance $parameters $op $design [dict get $parameters frequency]]
 
     # device at tt
     foreach name {gm cgs cgd gds gm1 gmb1 cd1 gd1 gamma_eff} {
@@ -828,6 +917,14 @@ proc main {arguments} {
     show rb $rb
     show rb_over_rp [expr {$rb/$rp}]
 
+    # answer against the search window
+    set on_bound {}
+    foreach {name printed} {cex cex lg lg rint intermediate_resistance} {
+        set side [bound_side [dict get $design $name] [dict get [search_bounds $parameters] $name]]
+        puts "bound_$printed = $side"
+        if {$side ne "none"} { lappend on_bound "$printed $side" }
+    }
+
     # drain tank
     show ld [dict get $design ld]
     show rd [dict get $design rd]
@@ -836,7 +933,7 @@ proc main {arguments} {
     show cdc_out [dict get $parameters dc_block]
 
     # noise factor terms
-    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation cascode tank} {
+    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation cascode tank detector supply} {
         show noise_$group [value_or $terms $group 0.0]
     }
     show rb_estimate [expr {$rp/$rb*([dict get $parameters temperature] + 273.15)/290.0}]
@@ -847,13 +944,33 @@ proc main {arguments} {
     show s11_db [db20 [dict get $ports s11]]
     show s21_db [db20 [dict get $ports s21]]
     show s22_db [db20 [cdiv [csub $zout {50.0 0.0}] [cadd $zout {50.0 0.0}]]]
+    foreach edge {low high} {
+        set edge_ports [port_figures $parameters [network $parameters $op $design [dict get $parameters band_$edge]]]
+        show s11_band_${edge}_db [db20 [dict get $edge_ports s11]]
+        show s21_band_${edge}_db [db20 [dict get $edge_ports s21]]
+    }
 
     # corners with the tt match
     foreach corner {ss_hot ff_cold} {
         if {![dict exists $corners $corner]} continue
         set corner_ports [port_figures $parameters [network $parameters [dict get $corners $corner] $design]]
+        show cap_scale_${corner} [dict get $corners $corner cap_scale]
+        show res_scale_${corner} [dict get $corners $corner res_scale]
         show s11_${corner}_db [db20 [dict get $corner_ports s11]]
         show s21_${corner}_db [db20 [dict get $corner_ports s21]]
+        set s11_band {}
+        set s21_band {}
+        foreach f [list [dict get $parameters band_low] [dict get $parameters frequency] [dict get $parameters band_high]] {
+            set band_ports [port_figures $parameters [network $parameters [dict get $corners $corner] $design $f]]
+            lappend s11_band [db20 [dict get $band_ports s11]]
+            lappend s21_band [db20 [dict get $band_ports s21]]
+        }
+        show s11_${corner}_band_max_db [tcl::mathfunc::max {*}$s11_band]
+        show s21_${corner}_band_min_db [tcl::mathfunc::min {*}$s21_band]
+    }
+
+    if {[llength $on_bound]} {
+        puts stderr "kagrel_sizing: warning: the answer lies on a search bound ([join $on_bound {, }])"
     }
 
     if {$rb < 50*$rp} {

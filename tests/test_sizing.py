@@ -20,7 +20,10 @@ def read_values(text):
         line = line.split("#", 1)[0].strip()
         if line:
             name, value = (part.strip() for part in line.split("=", 1))
-            values[name] = float(value)
+            try:
+                values[name] = float(value)
+            except ValueError:
+                values[name] = value
     return values
 
 
@@ -97,7 +100,7 @@ def printed():
 
 def test_design_inside_windows(printed):
     params = read_values(PARAMS.read_text())
-    assert params["total_gate_cap_min"] * 0.999 <= printed["total_gate_cap"] <= params["total_gate_cap_max"] * 1.001
+    assert 0 <= printed["cex"] <= params["cex_max"]
     assert 0 <= printed["lg"] <= params["gate_coil_max"]
     assert params["intermediate_min"] <= printed["intermediate_resistance"] <= params["intermediate_max"]
     assert printed["source_bond_count"] in (2, 3)
@@ -128,7 +131,7 @@ def test_match_gain_and_rb(printed):
 
 def test_noise_terms_add_up(printed):
     terms = ("source_network", "bonds", "pad_esd", "lg", "rb", "gate_resistance",
-             "channel", "induced_gate", "correlation", "cascode", "tank")
+             "channel", "induced_gate", "correlation", "cascode", "tank", "detector", "supply")
     total = 1 + sum(printed[f"noise_{term}"] for term in terms)
     assert printed["noise_factor"] == pytest.approx(total, rel=1e-4)
     assert printed["nf_db"] == pytest.approx(10 * __import__("math").log10(total), abs=1e-4)
@@ -145,7 +148,65 @@ def test_bias_resistor_is_the_cells(printed):
 def test_corner_figures_printed(printed):
     for corner in ("ss_hot", "ff_cold"):
         assert printed[f"s11_{corner}_db"] < -10
-        assert f"s21_{corner}_db" in printed
+        assert printed[f"s11_{corner}_band_max_db"] >= printed[f"s11_{corner}_db"]
+        assert printed[f"s21_{corner}_band_min_db"] <= printed[f"s21_{corner}_db"]
+    # passives high at ss_hot and low at ff_cold
+    assert printed["cap_scale_ss_hot"] > 1 > printed["cap_scale_ff_cold"]
+    assert printed["res_scale_ss_hot"] > 1 > printed["res_scale_ff_cold"]
+
+
+def test_band_edges(printed):
+    # matched at the centre, so both edges reflect a little and carry gain near the target
+    for edge in ("low", "high"):
+        assert -40 < printed[f"s11_band_{edge}_db"] < -15
+        assert printed[f"s21_band_{edge}_db"] == pytest.approx(printed["s21_db"], abs=0.5)
+    # an inductively degenerated input falls with frequency, so the low edge is the higher
+    assert printed["s21_band_low_db"] > printed["s21_band_high_db"]
+
+
+def test_bounds_printed(printed):
+    for name in ("cex", "lg", "intermediate_resistance"):
+        assert printed[f"bound_{name}"] in ("none", "low", "high")
+
+
+# SEARCH BOUNDS
+# Both cases run a hand-made device (sizing_bounds_op.txt) through the whole script.
+BOUNDS_OP = CASES / "sizing_bounds_op.txt"
+
+
+def bound_warnings(stderr):
+    return [line for line in stderr.splitlines() if "search bound" in line]
+
+
+def test_optimum_inside_window():
+    params_path = CASES / "sizing_bounds_inside.txt"
+    done = run_script(params_path, tt=BOUNDS_OP)
+    assert done.returncode == 0, done.stderr
+    found = read_values(done.stdout)
+    params = read_values(params_path.read_text())
+    for name in ("cex", "lg", "intermediate_resistance"):
+        assert found[f"bound_{name}"] == "none", name
+    # a grid step or more from every bound
+    assert 0.1 * params["cex_max"] < found["cex"] < 0.9 * params["cex_max"]
+    assert 0.1 * params["gate_coil_max"] < found["lg"] < 0.9 * params["gate_coil_max"]
+    assert 1.1 * params["intermediate_min"] < found["intermediate_resistance"] < 0.9 * params["intermediate_max"]
+    assert bound_warnings(done.stderr) == []
+
+
+def test_optimum_on_bounds_reported():
+    params_path = CASES / "sizing_bounds_edge.txt"
+    done = run_script(params_path, tt=BOUNDS_OP)
+    assert done.returncode == 0, done.stderr
+    found = read_values(done.stdout)
+    params = read_values(params_path.read_text())
+    assert found["bound_lg"] == "low" and found["lg"] == 0
+    assert found["bound_intermediate_resistance"] == "high"
+    assert found["intermediate_resistance"] == pytest.approx(params["intermediate_max"], rel=1e-9)
+    assert found["bound_cex"] == "none"
+    warnings = bound_warnings(done.stderr)
+    assert len(warnings) == 1
+    assert "lg low" in warnings[0] and "intermediate_resistance high" in warnings[0]
+    assert "cex" not in warnings[0]
 
 
 def test_search_is_repeatable():

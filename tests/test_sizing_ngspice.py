@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,12 +10,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "sizing" / "kagrel_sizing.tcl"
 PARAMS = ROOT / "sizing" / "params.txt"
-DECKS = {"tt": "m0_op_tt.sp", "ss_hot": "m0_op_ss_hot.sp", "ff_cold": "m0_op_ff_cold.sp"}
+OP_DECK = ROOT / "sizing" / "m0_op.sp"
+FIXTURE = ROOT / "package" / "kagrel_package.spice"
+LIMITS = ROOT / "signoff" / "kagrel.limits.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 BOLTZMANN = 1.380649e-23
+TERMINALS = "gdsb"
 
 # Script against ngspice on the same linear network
-ZIN_GATE_TOLERANCE = 0.005      # relative, Zin of the gate branch
+ZIN_GATE_TOLERANCE = 0.005      # relative, Z into the cell's gate port
 S11_TT_LIMIT = 0.01             # |S11| at tt, both sides
 S11_CORNER_TOLERANCE_DB = 0.1
 S21_TOLERANCE_DB = 0.05
@@ -28,36 +33,20 @@ def read_values(text):
         if not line:
             continue
         name, value = (part.strip() for part in line.split("=", 1))
-        values[name] = float(value)
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = value
     return values
 
 
-def run_ngspice(deck, folder):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                          capture_output=True, text=True, timeout=120)
-    return done.stdout + done.stderr
-
-
+# OPERATING POINTS
+# make sizing runs sizing/m0_op.sp through signoff at each corner of the lock.
 @pytest.fixture(scope="module")
-def operating_points(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("op")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    # two ngspice runs at a time on a shared machine
-    running = {}
-    logs = {}
-    for corner, deck in DECKS.items():
-        if len(running) == 2:
-            first = next(iter(running))
-            logs[first] = running.pop(first).communicate(timeout=120)
-        running[corner] = subprocess.Popen(
-            ["ngspice", "-b", str(ROOT / "sizing" / deck)], cwd=folder,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    for corner, process in running.items():
-        logs[corner] = process.communicate(timeout=120)
-    files = {corner: folder / f"m0_op_{corner}.txt" for corner in DECKS}
+def operating_points():
+    files = {corner: ROOT / "build" / "sizing" / f"m0_op_{corner}.txt" for corner in CORNERS}
     for corner, path in files.items():
-        assert path.exists(), f"{corner}: no operating-point file\n{logs[corner][0]}"
+        assert path.exists(), f"{path} is missing; run make sizing first"
     return files
 
 
@@ -66,7 +55,7 @@ def sizing(operating_points):
     done = subprocess.run(
         ["tclsh", str(SCRIPT), str(PARAMS)]
         + [f"{corner}={path}" for corner, path in operating_points.items()],
-        capture_output=True, text=True, timeout=60)
+        capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     return read_values(done.stdout)
 
@@ -85,40 +74,60 @@ def test_operating_point_at_tt(operating_points):
     assert 20e-15 < op["cgd"] < 120e-15
     assert op["cgg"] == pytest.approx(op["y0_gg_im"] / w, rel=1e-5)
     assert op["gm_ac"] == pytest.approx(op["y0_dg_re"], rel=1e-5)
-    # the gate row leaves Cgb over, which is near zero with the body at the source
-    gate_to_body = (op["y0_gg_im"] + op["y0_gd_im"] + op["y0_gs_im"]) / w
-    assert 20e-15 < gate_to_body < 150e-15
-    assert 80e-15 < op["cesd_in"] < 140e-15
+    assert 20e-15 < -op["y0_gb_im"] / w < 150e-15
+    assert 80e-15 < op["cesd_in_vss"] + op["cesd_in_vdd"] < 140e-15
+    assert op["cesd_in_vss"] > op["cesd_in_vdd"] > 0
+    assert 10e-15 < op["cdet_drain"] < 60e-15
     assert 0.5 < op["gamma_eff"] < 3
+    # a 15 x 15 um MIM at 2 fF/um2 with 0.15 um of growth, and res_high_po_2p85 l=5
+    assert op["mim_cap"] == pytest.approx(2e-15 * 15.15 ** 2, rel=0.01)
+    assert op["poly_res"] == pytest.approx(325 * 5.247 / 2.849 + 345.8312 / 3.0048, rel=0.01)
 
 
-def test_wrong_kit_section_fails(tmp_path):
-    deck = (ROOT / "sizing" / "m0_op_tt.sp").read_text().replace(
-        "sky130.lib.spice tt", "sky130.lib.spice nokit").replace(
-        ".include m0_op.inc", f".include {ROOT / 'sizing' / 'm0_op.inc'}")
-    (tmp_path / "nokit.sp").write_text(deck)
-    run_ngspice(tmp_path / "nokit.sp", tmp_path)
-    done = subprocess.run(["tclsh", str(SCRIPT), str(PARAMS), f"tt={tmp_path / 'm0_op_tt.txt'}"],
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0
+def test_passives_follow_the_lock(operating_points):
+    # res and cap high at ss_hot and low at ff_cold, by about an eighth of the kit's nominal
+    tt, slow, fast = (read_values(operating_points[corner].read_text()) for corner in CORNERS)
+    assert 1.08 < slow["mim_cap"] / tt["mim_cap"] < 1.2
+    assert 0.8 < fast["mim_cap"] / tt["mim_cap"] < 0.92
+    assert 1.08 < slow["poly_res"] / tt["poly_res"] < 1.25
+    assert 0.75 < fast["poly_res"] / tt["poly_res"] < 0.92
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_admittances_conserve_current(operating_points, corner):
+    # every column of a four-terminal Y-matrix sums to zero
+    op = read_values(operating_points[corner].read_text())
+    for device in ("y0", "y1"):
+        for driven in TERMINALS:
+            for part in ("re", "im"):
+                column = [op[f"{device}_{into}{driven}_{part}"] for into in TERMINALS]
+                assert abs(sum(column)) < 1e-5 * max(abs(value) for value in column), (device, driven, part)
+
+
+def test_corners_are_the_locks(operating_points):
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    for name, path in operating_points.items():
+        op = read_values(path.read_text())
+        assert op["temp_c"] == pytest.approx(corners[name]["temp"], abs=1e-6), name
+        assert op["supply"] == pytest.approx(corners[name]["vdd"], abs=1e-6), name
+
+
+def test_op_deck_leaves_models_to_signoff():
+    deck = OP_DECK.read_text()
+    assert not re.search(r"^\s*\.(lib|temp)\b", deck, re.M | re.I)
+    assert "/opt/pdk" not in deck
+    assert not re.search(r"^XM[01] ", deck, re.M), "M0 and M1 must come from the cell"
 
 
 # LINEAR DECK
-def lossy_coil(name, a, b, inductance, q, w):
-    return [f"L{name} {a} {name}_m {inductance:.9e}", f"R{name} {name}_m {b} {w * inductance / q:.9e}"]
-
-
-def lossy_cap(name, a, b, capacitance, q, w):
-    return [f"C{name} {a} {name}_m {capacitance:.9e}", f"R{name} {name}_m {b} {1 / (w * capacitance * q):.9e}"]
-
-
+# The cell and the fixture in their own order: the fixture as it is, around a linear
+# copy of the core whose M0 and M1 are their measured Y-blocks.
 def admittance_block(name, terminals, op, device, w):
     """A measured Y-block: a VCCS for each real part and a copied voltage across a C or
     an L, sensed and fed back by a CCCS, for each imaginary part."""
     lines = []
-    letters = "gds"
-    for into, node_in in zip(letters, terminals):
-        for driven, node_driven in zip(letters, terminals):
+    for into, node_in in zip(TERMINALS, terminals):
+        for driven, node_driven in zip(TERMINALS, terminals):
             key = f"{device}_{into}{driven}"
             tag = f"{name}_{into}{driven}"
             lines.append(f"G{tag} {node_in} 0 {node_driven} 0 {op[key + '_re']:.9e}")
@@ -135,48 +144,18 @@ def admittance_block(name, terminals, op, device, w):
     return lines
 
 
-def chip_side(suffix, gate, printed, params, op, op_tt):
-    """Rg, Cex, M0, the cascode and its gate, the source bonds, the tank and the output."""
-    w = 2 * math.pi * params["frequency"]
-    bond = params["bond_inductance"]
-    esd_tap_c = params["esd_cap"] * op["cesd_tap"] / op_tt["cesd_tap"]
-    esd_tap_g = params["esd_cap"] * op["gesd_tap"] / op["cesd_tap"]
-    g0, src, x, cas, drain, tap, q, out = (
-        f"{n}{suffix}" for n in ("g0", "src", "x", "cas", "drain", "tap", "q", "out"))
-    return [
-        f"Rg{suffix} {gate} {g0} {printed['gate_resistance']:.9e}",
-        f"Cex{suffix} {g0} {src} {printed['cex']:.9e}",
-        *admittance_block(f"m0{suffix}", (g0, x, src), op, "y0", w),
-        f"Cwire_src{suffix} {src} 0 {params['source_wire_cap']:.9e}",
-        *lossy_coil(f"ls{suffix}", src, "0", printed["ls"], params["bond_q"], w),
-        f"Cwire_mid{suffix} {x} 0 {params['mid_wire_cap']:.9e}",
-        *admittance_block(f"m1{suffix}", (cas, drain, x), op, "y1", w),
-        f"Ccas{suffix} {cas} 0 {params['cascode_bypass']:.9e}",
-        f"Rcas{suffix} {cas} 0 {params['cascode_bias_resistor']:.9e}",
-        f"Cwire_drain{suffix} {drain} 0 {params['drain_wire_cap']:.9e}",
-        *lossy_coil(f"ld{suffix}", drain, "0", printed["ld"], params["spiral_q"], w),
-        f"Rd{suffix} {drain} 0 {printed['rd']:.9e}",
-        f"C1{suffix} {drain} {tap} {printed['c1']:.9e}",
-        f"C2{suffix} {tap} 0 {printed['c2']:.9e}",
-        f"Cpad_tap{suffix} {tap} 0 {params['pad_cap']:.9e}",
-        f"Cwire_tap{suffix} {tap} 0 {params['tap_wire_cap']:.9e}",
-        f"Cesd_tap{suffix} {tap} 0 {esd_tap_c:.9e}",
-        f"Resd_tap{suffix} {tap} 0 {1 / esd_tap_g:.9e}",
-        *lossy_coil(f"output_bond{suffix}", tap, q, bond * params["output_bond_length"], params["bond_q"], w),
-        *lossy_cap(f"cdc_out{suffix}", q, out, printed["cdc_out"], params["board_cap_q"], w),
-        f"Gload{suffix} {out} 0 {out} 0 {1 / params['source_resistance']:.9e}",
-    ]
+def junction(name, pad, rail, op, key):
+    conductance, capacitance = op["g" + key], op["c" + key]
+    if conductance == 0 and capacitance == 0:
+        return []
+    return [f"R{name} {pad} {rail} {1 / conductance:.9e}", f"C{name} {pad} {rail} {capacitance:.9e}"]
 
 
-def linear_deck(printed, params, op, op_tt):
-    """The printed network with M0 and M1 as their measured Y-blocks."""
-    f = params["frequency"]
-    w = 2 * math.pi * f
-    kelvin = params["temperature"] + 273.15
-    rs = params["source_resistance"]
-    bond = params["bond_inductance"]
-    esd_in_c = params["esd_cap"] * op["cesd_in"] / op_tt["cesd_in"]
-    esd_in_g = params["esd_cap"] * op["gesd_in"] / op["cesd_in"]
+def core_lines(printed, params, op, op_tt, w, kelvin):
+    """kagrel_lna, Rb, the ESD pads at rf_in and rf_out and the detector's load, with
+    the cell's MIM capacitors and poly resistors scaled to the corner."""
+    cap = op["mim_cap"] / op_tt["mim_cap"]
+    res = op["poly_res"] / op_tt["poly_res"]
     gamma_gm = op["gamma_eff"] * op["gm"]
     cgs = op["cgg"] - op["cgd"]
     sid = 4 * BOLTZMANN * kelvin * gamma_gm
@@ -185,54 +164,107 @@ def linear_deck(printed, params, op, op_tt):
     c = params["noise_correlation"]
     uncorrelated = sig * (1 - c * c) / (4 * BOLTZMANN * kelvin)
     correlation_cap = c * math.sqrt(sig / sid) * gamma_gm / w
-    lines = [
-        "Kagrel sizing check with linear M0 and M1",
-        f".options temp={params['temperature']}",
-        "Vsrc vs 0 dc 0 ac 1",
-        # dtemp, because an instance temp= on a resistor gives the wrong noise in ngspice-45
-        f"Rsrc vs in {rs} dtemp={290 - kelvin:.6f}",
-        *lossy_cap("cdc_in", "in", "b", printed["cdc_in"], params["board_cap_q"], w),
-        *lossy_cap("cm", "b", "0", printed["cm"], params["board_cap_q"], w),
-        *lossy_coil("lm", "b", "p", printed["lm"], params["board_coil_q"], w),
-        *lossy_coil("gate_bond", "p", "rf_in", bond * params["gate_bond_length"], params["bond_q"], w),
-        f"Cpad_in rf_in 0 {params['pad_cap']:.9e}",
-        f"Cesd_in rf_in 0 {esd_in_c:.9e}",
-        f"Resd_in rf_in 0 {1 / esd_in_g:.9e}",
-    ]
-    if printed["lg"] > 0:
-        lines += lossy_coil("lg", "rf_in", "gate", printed["lg"], params["spiral_q"], w)
-    else:
-        lines.append("Vlg rf_in gate 0")
-    lines += [
-        f"Rb gate 0 {printed['rb']:.9e}",
-        f"Cwire_gate gate 0 {params['gate_wire_cap']:.9e}",
-        *chip_side("", "gate", printed, params, op, op_tt),
+    return [
+        ".subckt linear_core rf_in gate src drain rf_out vdd vss",
+        *admittance_block("m0", ("gate", "mid", "src", "vss"), op, "y0", w),
         # channel noise: a resistor's open-circuit noise drives a VCCS
         f"Rnoise_d nd 0 {1 / gamma_gm:.9e}",
-        f"Gnoise_d x src nd 0 {gamma_gm:.9e}",
+        f"Gnoise_d mid src nd 0 {gamma_gm:.9e}",
         # correlated gate noise, j|c| sqrt(Sig/Sid) times the channel noise
         "Enoise_c nc 0 nd 0 1",
         f"Cnoise_c nc ncs {correlation_cap:.9e}",
         "Vnoise_c ncs 0 0",
-        "Fnoise_c src g0 Vnoise_c 1",
+        "Fnoise_c src gate Vnoise_c 1",
         f"Rnoise_u nu 0 {1 / uncorrelated:.9e}",
-        f"Gnoise_u src g0 nu 0 {uncorrelated:.9e}",
-        # gate branch alone, driven by 1 A, with its own copy of the drain side
-        "Izin 0 gz dc 0 ac 1",
-        *chip_side("_z", "gz", printed, params, op, op_tt),
+        f"Gnoise_u src gate nu 0 {uncorrelated:.9e}",
+        f"Cex gate src {cap * printed['cex']:.9e}",
+        *admittance_block("m1", ("cas", "drain", "mid", "vss"), op, "y1", w),
+        f"Rcas vdd cas {res * params['cascode_bias_resistor']:.9e}",
+        f"Ccas cas vss {cap * params['cascode_bypass']:.9e}",
+        f"Rd vdd drain {res * printed['rd']:.9e}",
+        f"C1 drain rf_out {cap * printed['c1']:.9e}",
+        f"C2 rf_out vss {cap * printed['c2']:.9e}",
+        f"Rtop vdd rf_out {res * params['tap_bias_resistor']:.9e}",
+        f"Rbot rf_out vss {res * params['tap_bias_resistor']:.9e}",
+        f"Cdec vdd vss {cap * params['supply_decoupling']:.9e}",
+        f"Rsnub vdd snub {res * params['snubber_resistance']:.9e}",
+        f"Csnub snub vss {cap * params['snubber_cap']:.9e}",
+        f"Cwgate gate vss {params['gate_wire_cap']:.9e}",
+        f"Cwsrc src vss {params['source_wire_cap']:.9e}",
+        f"Cwmid mid vss {params['mid_wire_cap']:.9e}",
+        f"Cwdrain drain vss {params['drain_wire_cap']:.9e}",
+        f"Cwtap rf_out vss {params['tap_wire_cap']:.9e}",
+        # the reference's decoupling holds Rb's far end at vss
+        f"Rb gate vss {res * printed['rb']:.9e}",
+        *junction("esd_in_vss", "rf_in", "vss", op, "esd_in_vss"),
+        *junction("esd_in_vdd", "rf_in", "vdd", op, "esd_in_vdd"),
+        *junction("esd_tap_vss", "rf_out", "vss", op, "esd_tap_vss"),
+        *junction("esd_tap_vdd", "rf_out", "vdd", op, "esd_tap_vdd"),
+        *junction("det_drain", "drain", "vss", op, "det_drain"),
+        ".ends linear_core",
+    ]
+
+
+def fixture_instance(name, subckt, nodes, printed, params):
+    bond = params["bond_inductance"]
+    return (f"{name} {nodes} {subckt} cdc_in={printed['cdc_in']:.9e} cm={printed['cm']:.9e} "
+            f"lm={printed['lm']:.9e} lbond_gate={bond * params['gate_bond_length']:.9e} "
+            f"lbond_src={bond * printed['source_bond_length']:.9e} ld={printed['ld']:.9e} "
+            f"lbond_out={bond * params['output_bond_length']:.9e} cdc_out={printed['cdc_out']:.9e}")
+
+
+def cut_fixture():
+    """The fixture with the gate resistance lifted off the gate port."""
+    text = FIXTURE.read_text()
+    assert len(re.findall(r"^RGATE gate_feed gate ", text, re.M)) == 1
+    text = re.sub(r"^RGATE gate_feed gate ", "RGATE gate_feed gate_cut ", text, flags=re.M)
+    return text.replace("kagrel_package", "kagrel_package_cut")
+
+
+def linear_deck(printed, params, op, op_tt, folder):
+    f = params["frequency"]
+    w = 2 * math.pi * f
+    kelvin = params["temperature"] + 273.15
+    rs = params["source_resistance"]
+    assert printed["lg"] == 0, "the fixture holds a trace, not a spiral"
+    (folder / "cut_fixture.spice").write_text(cut_fixture())
+    ports = "port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss"
+    lines = [
+        "Kagrel sizing check with linear M0 and M1 in the fixture",
+        f".options temp={params['temperature']}",
+        f".include {FIXTURE}",
+        ".include cut_fixture.spice",
+        *core_lines(printed, params, op, op_tt, w, kelvin),
+        "Vsrc vs 0 dc 0 ac 1",
+        # dtemp, because an instance temp= on a resistor gives the wrong noise in ngspice-45
+        f"Rsrc vs port1 {rs} dtemp={290 - kelvin:.6f}",
+        f"Gload port2 0 port2 0 {1 / rs:.9e}",
+        "Vsupply supply 0 0",
+        "Viref iref 0 0",
+        fixture_instance("XPKG", "kagrel_package", ports, printed, params),
+        "XCORE rf_in gate src drain rf_out vdd vss linear_core",
+        # the gate port alone, driven by 1 A, in its own cut copy
+        f"Rsrc_z port1_z 0 {rs}",
+        f"Gload_z port2_z 0 port2_z 0 {1 / rs:.9e}",
+        "Vsupply_z supply_z 0 0",
+        "Viref_z iref_z 0 0",
+        fixture_instance("XPKG_Z", "kagrel_package_cut", " ".join(f"{node}_z" for node in ports.split()),
+                         printed, params),
+        "XCORE_Z rf_in_z gate_z src_z drain_z rf_out_z vdd_z vss_z linear_core",
+        "Izin 0 gate_z dc 0 ac 1",
         ".control",
         "set num_threads=1",
         f"ac lin 1 {f} {f}",
-        "let s11 = 2*v(in) - 1",
+        "let s11 = 2*v(port1) - 1",
         "let s11_db = db(s11)",
-        "let s21_db = db(2*v(out))",
-        "let zin_gate_re = real(v(gz))",
-        "let zin_gate_im = imag(v(gz))",
+        "let s21_db = db(2*v(port2))",
+        "let zin_gate_re = real(v(gate_z))",
+        "let zin_gate_im = imag(v(gate_z))",
         'echo "s11_db = $&s11_db"',
         'echo "s21_db = $&s21_db"',
         'echo "zin_gate_re = $&zin_gate_re"',
         'echo "zin_gate_im = $&zin_gate_im"',
-        f"noise v(out) Vsrc lin 1 {f} {f}",
+        f"noise v(port2) Vsrc lin 1 {f} {f}",
         f"let nf_db = 10*log10(inoise_spectrum^2/(4*{BOLTZMANN}*290*{rs}))",
         'echo "nf_db = $&nf_db"',
         ".endc",
@@ -241,10 +273,13 @@ def linear_deck(printed, params, op, op_tt):
     return "\n".join(lines) + "\n"
 
 
-def simulate(tmp_path, name, deck):
-    path = tmp_path / f"{name}.sp"
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = run_ngspice(path, tmp_path)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                          capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
     assert "KLU" not in log, "the noise run must not use KLU"
     found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
     for name in ("s11_db", "s21_db", "zin_gate_re", "nf_db"):
@@ -255,7 +290,7 @@ def simulate(tmp_path, name, deck):
 def test_linear_network_against_ngspice(sizing, operating_points, tmp_path):
     params = read_values(PARAMS.read_text())
     op_tt = read_values(operating_points["tt"].read_text())
-    result = simulate(tmp_path, "tt", linear_deck(sizing, params, op_tt, op_tt))
+    result = simulate(tmp_path, "tt", linear_deck(sizing, params, op_tt, op_tt, tmp_path))
 
     assert result["zin_gate_re"] == pytest.approx(sizing["zin_gate_re"], rel=ZIN_GATE_TOLERANCE)
     assert result["zin_gate_im"] == pytest.approx(sizing["zin_gate_im"], rel=ZIN_GATE_TOLERANCE)
@@ -268,9 +303,11 @@ def test_linear_network_against_ngspice(sizing, operating_points, tmp_path):
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
 def test_corner_s11_against_ngspice(sizing, operating_points, tmp_path, corner):
     params = read_values(PARAMS.read_text())
-    op_tt = read_values(operating_points["tt"].read_text())
     op = read_values(operating_points[corner].read_text())
-    result = simulate(tmp_path, corner, linear_deck(sizing, params, op, op_tt))
+    op_tt = read_values(operating_points["tt"].read_text())
+    result = simulate(tmp_path, corner, linear_deck(sizing, params, op, op_tt, tmp_path))
+    assert sizing[f"cap_scale_{corner}"] == pytest.approx(op["mim_cap"] / op_tt["mim_cap"], rel=1e-5)
+    assert sizing[f"res_scale_{corner}"] == pytest.approx(op["poly_res"] / op_tt["poly_res"], rel=1e-5)
 
     assert result["s11_db"] == pytest.approx(sizing[f"s11_{corner}_db"], abs=S11_CORNER_TOLERANCE_DB)
     assert result["s21_db"] == pytest.approx(sizing[f"s21_{corner}_db"], abs=S21_TOLERANCE_DB)

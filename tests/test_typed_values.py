@@ -11,6 +11,10 @@ LNA = ROOT / "cells" / "kagrel_lna.spice"
 TOLERANCE = 0.005               # relative, for values typed to three or four digits
 MIM_DENSITY = 2e-15             # F/um2, cap_mim_m3_1 at nominal
 MIM_GROWTH = 0.15               # um added to each side by the kit's model
+RD_SHEET = 325.0                # ohm/sq, res_high_po body at tt
+RD_WIDTH = 2.849                # um, the kit's effective width of res_high_po_2p85
+RD_GROWTH = 0.247               # um added to the length by the kit's model
+RD_HEAD = 345.8312 / (2.849 + 0.1558)   # ohm, the contact head of that width
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -26,6 +30,8 @@ def printed_values():
     for line in PRINTED.read_text().splitlines():
         name, equals, value = line.partition("=")
         assert equals, f"unparsed line in {PRINTED.name}: {line!r}"
+        if name.startswith("bound_"):
+            continue
         values[name.strip()] = float(value)
     return values
 
@@ -69,10 +75,23 @@ def test_no_spiral_when_lg_is_zero():
     assert not re.search(r"^LG ", FIXTURE.read_text(), re.M)
 
 
+def test_gate_resistance_matches_printed():
+    typed = re.search(r"^RGATE gate_feed gate (\S+)", FIXTURE.read_text(), re.M)
+    assert typed, "RGATE not found in the fixture"
+    assert spice_number(typed.group(1)) == pytest.approx(printed_values()["gate_resistance"], rel=TOLERANCE)
+
+
 # CELL AGAINST THE SCRIPT
 @pytest.mark.parametrize("device,printed_name", [("XCEX", "cex"), ("XC1", "c1"), ("XC2", "c2")])
 def test_cell_mim_holds_printed_value(device, printed_name):
     assert mim_capacitance(device) == pytest.approx(printed_values()[printed_name], rel=TOLERANCE)
+
+
+def test_cell_rd_holds_printed_value():
+    match = re.search(r"^XRD vdd drain vss sky130_fd_pr__res_high_po_2p85 l=(\S+)\s*$", LNA.read_text(), re.M)
+    assert match, "XRD is not one res_high_po_2p85 from vdd to the drain"
+    typed = RD_SHEET * (float(match.group(1)) + RD_GROWTH) / RD_WIDTH + RD_HEAD
+    assert typed == pytest.approx(printed_values()["rd"], rel=TOLERANCE)
 
 
 # PARSER

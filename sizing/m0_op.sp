@@ -1,0 +1,192 @@
+Kagrel M0 and M1 at their bias, the ESD pads and the detector's load, small-signal at 2.44 GHz
+.include build/sizing/kagrel_lna_devices.spice
+
+* BIAS AS IN THE CELL
+* The stack runs from the bias cell and the bench current, with the cascode gate at
+* the supply and both bodies at vss, so M0 and M1 sit at the cell's own operating point.
+Vsupply supply 0 dc {vdd}
+Iref supply iref dc 100u
+Riref supply iref 1meg
+Xbias iref gate vb 0 kagrel_bias
+XSTACK0 mid gate 0 0 kagrel_m0
+XSTACK1 supply supply mid 0 kagrel_m1
+* the corner's temperature is read back from this resistor
+Rtemp supply 0 1meg
+
+* M0 ALONE
+* every terminal, the body too, on a source of its own
+Vy0g g0 0 dc 0.8 ac 0
+Vy0d d0 0 dc 0.9 ac 0
+Vy0s s0 0 dc 0 ac 0
+Vy0b b0 0 dc 0 ac 0
+XDEV0 d0 g0 s0 b0 kagrel_m0
+Hsense nout 0 Vy0d 1
+
+* M1 ALONE
+Vy1g g1 0 dc {vdd} ac 0
+Vy1d d1 0 dc {vdd} ac 0
+Vy1s s1 0 dc 0.9 ac 0
+Vy1b b1 0 dc 0 ac 0
+XDEV1 d1 g1 s1 b1 kagrel_m1
+
+* CASCODE STACK
+Vstack drain_b 0 dc {vdd} ac 0
+Vstack_gate gate_b 0 dc 0.8
+XSTACK0B mid_b gate_b 0 0 kagrel_m0
+XSTACK1B drain_b supply mid_b 0 kagrel_m1
+
+* ESD PADS AT RF_IN AND THE TAP
+* each pad has rail sources of its own, so its junctions to vdd and to vss are read apart
+Vpad_in pad_in 0 dc 0.8 ac 0
+Vin_vdd in_vdd 0 dc {vdd} ac 0
+Vin_vss in_vss 0 dc 0 ac 0
+Xesd_in pad_in in_vdd in_vss kagrel_esd_pad
+Vpad_tap pad_tap 0 dc {vdd/2} ac 0
+Vtap_vdd tap_vdd 0 dc {vdd} ac 0
+Vtap_vss tap_vss 0 dc 0 ac 0
+Xesd_tap pad_tap tap_vdd tap_vss kagrel_esd_pad
+
+* KIT PASSIVES
+* one MIM capacitor and one poly resistor, so the script can scale its own at this corner
+Vmim mim 0 dc 0 ac 0
+Xmim mim 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+Vpoly poly 0 dc 1 ac 0
+Xpoly poly 0 0 sky130_fd_pr__res_high_po_2p85 l=5
+
+* DETECTOR IN NORMAL MODE
+* its drain port at the tank's DC level
+Vdet_drain det_drain 0 dc {vdd} ac 0
+Xdet det_drain 0 det_out supply 0 kagrel_detector
+
+.control
+set num_threads=1
+set op_file = m0_op.txt
+set sep = "_"
+set re = "_re"
+set im = "_im"
+
+* BIAS FROM THE MIRROR
+op
+let temp_c = @rtemp[temp]
+let supply = v(supply)
+let vgs_value = v(gate)
+let vmid_value = v(mid)
+echo "temp_c = $&temp_c" > $op_file
+echo "supply = $&supply" >> $op_file
+echo "vgs = $&vgs_value" >> $op_file
+echo "vmid = $&vmid_value" >> $op_file
+set temp_text = "$&temp_c"
+alter Vy0g dc = vgs_value
+alter Vy0d dc = vmid_value
+alter Vy1s dc = vmid_value
+alter Vstack_gate dc = vgs_value
+alter Vpad_in dc = vgs_value
+
+op
+let gm = @m.xdev0.xm0.msky130_fd_pr__nfet_01v8[gm]
+let gds = @m.xdev0.xm0.msky130_fd_pr__nfet_01v8[gds]
+let id = @m.xdev0.xm0.msky130_fd_pr__nfet_01v8[id]
+let vth = @m.xdev0.xm0.msky130_fd_pr__nfet_01v8[vth]
+let gm1 = @m.xdev1.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gmb1 = @m.xdev1.xm1.msky130_fd_pr__nfet_01v8[gmbs]
+let id1 = @m.xdev1.xm1.msky130_fd_pr__nfet_01v8[id]
+set gm_text = "$&gm"
+echo "id = $&id" >> $op_file
+echo "gm = $&gm" >> $op_file
+echo "gds = $&gds" >> $op_file
+echo "vth = $&vth" >> $op_file
+echo "id1 = $&id1" >> $op_file
+echo "gm1 = $&gm1" >> $op_file
+echo "gmb1 = $&gmb1" >> $op_file
+let poly_res = -1/i(Vpoly)
+echo "poly_res = $&poly_res" >> $op_file
+let id_ma = 1000*id
+echo "m0_id_ma = $&id_ma"
+
+* Y-PARAMETERS OF M0 (y0) AND M1 (y1)
+* yK_IJ is the current into terminal I for 1 V on terminal J, every other terminal
+* held at AC ground
+foreach device y0 y1
+  foreach drive g d s b
+    alter v$device$drive acmag = 1
+    ac lin 1 2.44e9 2.44e9
+    foreach into g d s b
+      let y = -i(v$device$into)
+      let y_re = real(y)
+      let y_im = imag(y)
+      echo "$device$sep$into$drive$re = $&y_re" >> $op_file
+      echo "$device$sep$into$drive$im = $&y_im" >> $op_file
+    end
+    alter v$device$drive acmag = 0
+  end
+end
+alter Vy0g acmag = 1
+ac lin 1 2.44e9 2.44e9
+let cgg = imag(-i(Vy0g))/(2*pi*2.44e9)
+let gm_ac = real(-i(Vy0d))
+echo "cgg = $&cgg" >> $op_file
+echo "gm_ac = $&gm_ac" >> $op_file
+alter Vy0g acmag = 0
+alter Vy0d acmag = 1
+ac lin 1 2.44e9 2.44e9
+let cgd = imag(i(Vy0g))/(2*pi*2.44e9)
+echo "cgd = $&cgd" >> $op_file
+alter Vy0d acmag = 0
+
+* CASCODE FROM ITS DRAIN
+alter Vstack acmag = 1
+ac lin 1 2.44e9 2.44e9
+let cd1 = imag(-i(Vstack))/(2*pi*2.44e9)
+let gd1 = real(-i(Vstack))
+echo "cd1 = $&cd1" >> $op_file
+echo "gd1 = $&gd1" >> $op_file
+alter Vstack acmag = 0
+
+* ESD JUNCTIONS
+* a branch's admittance is the current that its rail source takes in
+alter Vpad_in acmag = 1
+alter Vpad_tap acmag = 1
+ac lin 1 2.44e9 2.44e9
+let cesd_in_vss = imag(i(Vin_vss))/(2*pi*2.44e9)
+let gesd_in_vss = real(i(Vin_vss))
+let cesd_in_vdd = imag(i(Vin_vdd))/(2*pi*2.44e9)
+let gesd_in_vdd = real(i(Vin_vdd))
+let cesd_tap_vss = imag(i(Vtap_vss))/(2*pi*2.44e9)
+let gesd_tap_vss = real(i(Vtap_vss))
+let cesd_tap_vdd = imag(i(Vtap_vdd))/(2*pi*2.44e9)
+let gesd_tap_vdd = real(i(Vtap_vdd))
+echo "cesd_in_vss = $&cesd_in_vss" >> $op_file
+echo "gesd_in_vss = $&gesd_in_vss" >> $op_file
+echo "cesd_in_vdd = $&cesd_in_vdd" >> $op_file
+echo "gesd_in_vdd = $&gesd_in_vdd" >> $op_file
+echo "cesd_tap_vss = $&cesd_tap_vss" >> $op_file
+echo "gesd_tap_vss = $&gesd_tap_vss" >> $op_file
+echo "cesd_tap_vdd = $&cesd_tap_vdd" >> $op_file
+echo "gesd_tap_vdd = $&gesd_tap_vdd" >> $op_file
+alter Vpad_in acmag = 0
+alter Vpad_tap acmag = 0
+
+* MIM CAPACITANCE
+alter Vmim acmag = 1
+ac lin 1 2.44e9 2.44e9
+let mim_cap = imag(-i(Vmim))/(2*pi*2.44e9)
+echo "mim_cap = $&mim_cap" >> $op_file
+alter Vmim acmag = 0
+
+* DETECTOR LOAD
+alter Vdet_drain acmag = 1
+ac lin 1 2.44e9 2.44e9
+let cdet_drain = imag(-i(Vdet_drain))/(2*pi*2.44e9)
+let gdet_drain = real(-i(Vdet_drain))
+echo "cdet_drain = $&cdet_drain" >> $op_file
+echo "gdet_drain = $&gdet_drain" >> $op_file
+alter Vdet_drain acmag = 0
+
+* DRAIN NOISE WITH THE GATE SHORTED
+noise v(nout) Vy0g lin 1 2.44e9 2.44e9
+let sid = onoise_spectrum^2
+let gamma_eff = sid/(4*1.380649e-23*(273.15 + $temp_text)*$gm_text)
+echo "sid = $&sid" >> $op_file
+echo "gamma_eff = $&gamma_eff" >> $op_file
+.endc
+.end

@@ -42,4 +42,4 @@ With the script's tt values typed into the cell and the fixture, the transistor 
 | ss_hot | 13.42 | -15.4 | 2.08 | 2.09 |
 | ff_cold | 15.45 | -19.6 | 1.51 | 1.14 |
 
-The remaining gap at the gate is about 1.7 ohm of real part from the vdd and vss bonds, which carry the tank's signal current. The script still treats vdd and vss as AC grounds.
+The remaining gap at the gate was about 1.7 ohm of real part from the vdd and vss bonds, which carry the tank's signal current, while the script treated vdd and vss as AC grounds. The script now holds both rails on their bonds, M0 and M1 as 4 x 4 Y-blocks with the body on vss, and the ESD junctions and the detector's load as measured (see the note "Sizing: centring the LNA at 2.44 GHz"). The tank's Ld is no longer three times the drain capacitance, because C2 is now given for Rollett K and Ld is solved.
