@@ -11,13 +11,16 @@ SIZING_OPS := $(SIZING_CORNERS:%=build/sizing/m0_op_%.txt)
 
 all: sizing benches
 
-build/sizing/.spiceinit:
+# M0 and M1 come out of the cell, and signoff supplies the locked corner's models
+build/sizing/kagrel_lna_devices.spice: cells/kagrel_lna.spice sizing/cell_devices.awk
 	mkdir -p build/sizing
-	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $@
+	awk -f sizing/cell_devices.awk $< > $@.tmp
+	mv $@.tmp $@
 
-build/sizing/m0_op_%.txt: sizing/m0_op_%.sp sizing/m0_op.inc cells/kagrel_esd_pad.spice cells/kagrel_bias.spice build/sizing/.spiceinit
+build/sizing/m0_op_%.txt: sizing/m0_op.sp signoff/kagrel.limits.toml build/sizing/kagrel_lna_devices.spice cells/kagrel_bias.spice cells/kagrel_esd_pad.spice cells/kagrel_detector.spice
 	rm -f $@
-	cd build/sizing && ngspice -b ../../$< > m0_op_$*.log 2>&1
+	$(SIGNOFF) sim signoff/kagrel.toml m0_op --corner $* --schematic --samples 0 --out build/sizing/run_$* > build/sizing/m0_op_$*.log
+	cp build/sizing/run_$*/spec/m0_op/$*/m0_op.txt $@
 
 build/sizing/kagrel_sizing.txt: sizing/kagrel_sizing.tcl sizing/params.txt $(SIZING_OPS)
 	tclsh sizing/kagrel_sizing.tcl sizing/params.txt $(foreach c,$(SIZING_CORNERS),$(c)=build/sizing/m0_op_$(c).txt) > $@.tmp
@@ -35,6 +38,25 @@ benches:
 	  $(SIGNOFF) sim signoff/kagrel.toml $$bench --corner tt > build/benches/$$bench.txt; \
 	  head -n 1 build/benches/$$bench.txt; \
 	done
+
+# LAYOUT
+MAGIC ?= magic
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-plot
+
+layout: build/layout/kagrel_core.gds
+
+build/layout/kagrel_core.gds: layout/kagrel_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/kagrel_core.log 2>&1 || { tail -n 20 build/layout/kagrel_core.log; exit 1; }
+	test -s $@
+
+layout-plot: doc/kagrel_core_layout.png
+
+doc/kagrel_core_layout.png: build/layout/kagrel_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # CI
 test: sizing

@@ -1,3 +1,8 @@
+.include kagrel_lna.spice
+.include kagrel_bias.spice
+.include kagrel_esd_pad.spice
+.include kagrel_esd_clamp.spice
+
 .subckt kagrel_core rf_in gate src drain rf_out iref vb vdd vss
 XLNA gate src drain rf_out vdd vss kagrel_lna
 XBIAS iref gate vb vss kagrel_bias

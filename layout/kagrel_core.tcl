@@ -1,0 +1,531 @@
+# TANK AND INPUT SIZES
+# these follow XCEX, XRD, XC1 and XC2 in cells/kagrel_lna.spice
+set cex_size 11.47
+set rd_length 5.72
+set c1_size 19.62
+set c2_size 14.85
+
+# GEOMETRY HELPERS
+# Coordinates are in um and snap to the 5 nm grid.
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc grown {layer x1 y1 x2 y2 margin} {
+    rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+}
+
+proc mcon {x1 y1 x2 y2} {
+    rect li $x1 $y1 $x2 $y2
+    grown m1 $x1 $y1 $x2 $y2 0.06
+    rect viali $x1 $y1 $x2 $y2
+}
+
+proc via1 {x1 y1 x2 y2} {
+    grown m1 $x1 $y1 $x2 $y2 0.03
+    grown m2 $x1 $y1 $x2 $y2 0.03
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via2 {x1 y1 x2 y2} {
+    grown m2 $x1 $y1 $x2 $y2 0.05
+    grown m3 $x1 $y1 $x2 $y2 0.03
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+proc via3 {x1 y1 x2 y2} {
+    grown m3 $x1 $y1 $x2 $y2 0.03
+    grown m4 $x1 $y1 $x2 $y2 0.01
+    rect via3 $x1 $y1 $x2 $y2
+}
+
+# m1 up to m4
+proc stack {x1 y1 x2 y2} {
+    via1 $x1 $y1 $x2 $y2
+    via2 $x1 $y1 $x2 $y2
+    via3 $x1 $y1 $x2 $y2
+}
+
+# One kit device in a cell of its own, its lower left corner at x y. A MIM's corner is
+# that of its bottom plate without the contact strip.
+proc device {name generator x y parameters {orientation 0}} {
+    set full [dict merge [sky130::${generator}_defaults] $parameters]
+    load $name
+    box values 0 0 0 0
+    sky130::${generator}_draw $full
+    load kagrel_core
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $name $orientation
+    identify $name
+}
+
+# p-tap or n-tap ring from the kit's guard ring procedure, with a closed m1 ring on top
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    set parameters [dict merge $sky130::ruleset $types {viagb 0 viagt 0 viagl 0 viagr 0}]
+    box values [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
+        [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
+    foreach {ax1 ay1 ax2 ay2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect viali [expr {$ax1 - 0.085}] [expr {$ay1 - 0.085}] [expr {$ax2 + 0.085}] [expr {$ay2 + 0.085}]
+        rect m1 [expr {$ax1 - 0.25}] [expr {$ay1 - 0.25}] [expr {$ax2 + 0.25}] [expr {$ay2 + 0.25}]
+    }
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# MOS STRAPS
+# Finger pitch of the generators' nfet and pfet. Under L 0.185 um the gate is stretched
+# to 0.185 um for the pitch, which lands on 0.48 um after the grid snap.
+proc finger_pitch {l} {
+    if {$l < 0.185} {return 0.48}
+    return [expr {$l + 0.29}]
+}
+
+proc strip_x {x0 l k} {
+    return [expr {$x0 + 0.145 + $k * [finger_pitch $l]}]
+}
+
+# via1 on one diffusion strip, over y1 to y2
+proc strip_via {x y1 y2} {
+    via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Hand-drawn ESD MOS with 2.5 um drain strips as ballast: S G D G S G D G S G D G S,
+# inner sources 0.58 um and outer ones 0.29 um, 8 um fingers at L 0.5 um. The generator
+# puts every contact next to its gate, so it cannot draw the ballast.
+proc esd_mos {type x y} {
+    if {$type eq "n"} {
+        set diff ndiff; set gate nfet; set contact ndc
+    } else {
+        set diff pdiff; set gate pfet; set contact pdc
+    }
+    set top [expr {$y + 8.0}]
+    rect $diff $x $y [expr {$x + 12.24}] $top
+    set gates {}
+    foreach offset {0.29 3.29 4.37 7.37 8.45 11.45} {
+        set gx [expr {$x + $offset}]
+        lappend gates $gx
+        rect poly $gx [expr {$y - 0.13}] [expr {$gx + 0.5}] [expr {$top + 0.6}]
+        rect $gate $gx $y [expr {$gx + 0.5}] $top
+    }
+    rect poly [lindex $gates 0] [expr {$top + 0.2}] [expr {[lindex $gates end] + 0.5}] [expr {$top + 0.6}]
+    foreach gx $gates {
+        set cx [expr {$gx + 0.25}]
+        rect pc [expr {$cx - 0.085}] [expr {$top + 0.315}] [expr {$cx + 0.085}] [expr {$top + 0.485}]
+        rect li [expr {$cx - 0.17}] [expr {$top + 0.315}] [expr {$cx + 0.17}] [expr {$top + 0.485}]
+        mcon [expr {$cx - 0.085}] [expr {$top + 0.315}] [expr {$cx + 0.085}] [expr {$top + 0.485}]
+    }
+    rect m1 [lindex $gates 0] [expr {$top + 0.25}] [expr {[lindex $gates end] + 0.5}] [expr {$top + 1.3}]
+    set sources {}
+    foreach offset {0.145 4.08 8.16 12.095} {lappend sources [expr {$x + $offset}]}
+    set drains {}
+    foreach offset {2.04 6.12 10.2} {lappend drains [expr {$x + $offset}]}
+    foreach cx [concat $sources $drains] {
+        rect $contact [expr {$cx - 0.085}] [expr {$y + 0.12}] [expr {$cx + 0.085}] [expr {$top - 0.12}]
+        rect li [expr {$cx - 0.085}] [expr {$y + 0.04}] [expr {$cx + 0.085}] [expr {$top - 0.04}]
+        rect viali [expr {$cx - 0.085}] [expr {$y + 0.12}] [expr {$cx + 0.085}] [expr {$top - 0.12}]
+        rect m1 [expr {$cx - 0.115}] [expr {$y + 0.06}] [expr {$cx + 0.115}] [expr {$top - 0.06}]
+    }
+    # sources down to the ring, drains up to m2
+    foreach cx $sources {
+        rect m1 [expr {$cx - 0.115}] [expr {$y - 1.1}] [expr {$cx + 0.115}] [expr {$y + 0.1}]
+    }
+    foreach cx $drains {
+        strip_via $cx [expr {$y + 2.0}] [expr {$top - 2.0}]
+    }
+    rect m2 $x [expr {$y + 1.9}] [expr {$x + 12.24}] [expr {$top - 1.9}]
+}
+
+# ESD pad at x with the NMOS in a p-tap ring and the PMOS above it in an n-well ring. The
+# two pad straps join on the pad side (left or right).
+proc esd_pad {x side} {
+    set y 138.6
+    set py [expr {$y + 13.0}]
+    esd_mos n $x $y
+    ring p [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 13.24}] [expr {$y + 9.5}]
+    rect m1 $x [expr {$y + 9.0}] [expr {$x + 12.24}] [expr {$y + 9.4}]
+    esd_mos p $x $py
+    ring n [expr {$x - 1.0}] [expr {$py - 1.0}] [expr {$x + 13.24}] [expr {$py + 9.5}]
+    rect m1 $x [expr {$py + 9.0}] [expr {$x + 12.24}] [expr {$py + 9.4}]
+
+    # p-tap ring down to the vss rail
+    via1 [expr {$x - 0.5}] 137.47 [expr {$x + 12.7}] 137.73
+    rect m2 [expr {$x - 0.5}] 134.0 [expr {$x + 12.7}] 137.76
+
+    if {$side eq "left"} {
+        set join_x1 [expr {$x - 2.6}]
+    } else {
+        set join_x1 [expr {$x + 13.84}]
+    }
+    set join_x2 [expr {$join_x1 + 1.0}]
+    foreach base [list $y $py] {
+        if {$side eq "left"} {
+            rect m2 $join_x1 [expr {$base + 1.9}] $x [expr {$base + 6.1}]
+        } else {
+            rect m2 [expr {$x + 12.24}] [expr {$base + 1.9}] $join_x2 [expr {$base + 6.1}]
+        }
+    }
+    rect m2 $join_x1 [expr {$y + 1.9}] $join_x2 [expr {$py + 6.1}]
+    return [list $join_x1 $join_x2]
+}
+
+# TOP CELL
+load kagrel_core
+
+# DECOUPLING AND SNUBBER BANK
+# Six columns of 30 um MIM units share one m3 bottom plate on vss. The first three
+# columns are the supply decoupling, the rest the snubber, and the snubber's resistors
+# sit in the one free place at the top of the last column.
+set column_pitch 33.06
+set row_pitch 31.6
+set unit 0
+for {set column 0} {$column < 6} {incr column} {
+    set x [expr {$column * $column_pitch}]
+    set rows [expr {$column == 5 ? 3 : 4}]
+    for {set row 0} {$row < $rows} {incr row} {
+        incr unit
+        set y [expr {$row * $row_pitch}]
+        device bank$unit sky130_fd_pr__cap_mim_m3_1 $x $y {w 30 l 30}
+        if {$row > 0} {
+            rect m4 [expr {$x + 2.0}] [expr {$y - 2.1}] [expr {$x + 28.0}] [expr {$y + 0.5}]
+        }
+    }
+}
+rect m3 0 0 164.1 135.6
+rect m3 164.1 0 197.16 93.6
+rect m3 164.1 126.1 197.16 135.6
+
+# decoupling tops up to the vdd rail
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {$column * $column_pitch}]
+    rect m4 [expr {$x + 1.0}] 124.0 [expr {$x + 29.0}] 127.0
+}
+
+# snubber tops joined below the bank
+for {set column 3} {$column < 6} {incr column} {
+    set x [expr {$column * $column_pitch}]
+    rect m4 [expr {$x + 1.0}] -4.0 [expr {$x + 29.0}] 1.0
+}
+rect m4 [expr {3 * $column_pitch + 1.0}] -4.0 [expr {5 * $column_pitch + 29.0}] -1.5
+
+# snubber resistors, four rows, vdd on the upper pads and snub on the lower ones
+set unit 0
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {95.0 + $row * 7.4}]
+    set last_x 0
+    for {set position 0} {$position < 4 && $unit < 14} {incr position} {
+        incr unit
+        set x [expr {167.6 + $position * 6.73}]
+        device rsn$unit sky130_fd_pr__res_high_po_5p73 $x $y {l 0.52 guard 0}
+        via1 [expr {$x + 0.3}] [expr {$y + 0.4}] [expr {$x + 5.4}] [expr {$y + 1.7}]
+        via1 [expr {$x + 0.3}] [expr {$y + 2.95}] [expr {$x + 5.4}] [expr {$y + 4.25}]
+        set last_x [expr {$x + 5.73}]
+    }
+    rect m2 165.6 [expr {$y + 0.3}] $last_x [expr {$y + 1.8}]
+    rect m2 167.4 [expr {$y + 2.85}] 195.6 [expr {$y + 4.35}]
+}
+rect m2 165.6 95.0 166.8 119.0
+rect m2 194.4 97.85 195.6 125.6
+via2 165.75 95.1 166.65 96.3
+via3 165.75 95.1 166.65 96.3
+rect m4 165.72 93.0 166.68 96.3
+via2 194.55 124.4 195.45 125.4
+via3 194.55 124.4 195.45 125.4
+rect m4 194.5 124.4 195.5 127.0
+
+# RAILS
+# vdd on m4 right above the bank, vss on m3 and m2 above that
+rect m4 0 126.6 197.16 130.6
+rect m2 0 131.6 197.16 135.6
+via2 0.5 131.9 196.6 135.3
+label_port vdd metal4 1 127 5 130
+label_port vss metal3 1 132 5 135
+
+# vdd fingers up into the device rows
+set finger_left 17.2
+set finger_right 177.0
+rect m4 $finger_left 126.6 [expr {$finger_left + 2.0}] 158.0
+
+# DEVICE ROWS
+# Row A holds the MIMs under the RF devices, top-aligned; row B the RF devices in their
+# ring; row C the bias and tank resistors.
+set row_a 137.0
+set cap_max [expr {max($c1_size, $c2_size, $cex_size, 12.0)}]
+set row_a_top [expr {$row_a + $cap_max + 0.4}]
+set y0 [expr {$row_a_top + 4.0}]
+set row_c [expr {$y0 + 8.0}]
+
+set x0 60.0                                 ;# M0
+set x1 [expr {$x0 + 43.2}]                  ;# M1, sharing M0's last strip
+set xr [expr {$x0 - 4.21}]                  ;# reference
+
+# RF DEVICES
+# m1 only on the half of each strip that its strap via needs, to keep the strips of
+# neighbouring nets from facing each other along the whole finger
+set fet {l 0.15 nf 90 guard 0 viadrn -50 viasrc +50}
+device xm0 sky130_fd_pr__nfet_01v8 $x0 $y0 [dict merge $fet {w 3}]
+device xm1 sky130_fd_pr__nfet_01v8 $x1 $y0 [dict merge $fet {w 3}]
+device xmref sky130_fd_pr__nfet_01v8 $xr $y0 {w 3 l 0.15 nf 4 guard 0}
+ring p [expr {$xr - 1.2}] [expr {$y0 - 1.6}] [expr {$x1 + 45.39}] [expr {$y0 + 5.3}]
+
+# M0 and M1 fingers: src on M0's odd strips, mid on the even strips of both, drain on
+# M1's odd strips
+for {set k 0} {$k <= 90} {incr k} {
+    set x [strip_x $x0 0.15 $k]
+    if {$k % 2} {
+        strip_via $x [expr {$y0 + 0.5}] [expr {$y0 + 1.7}]
+    } else {
+        strip_via $x [expr {$y0 + 2.08}] [expr {$y0 + 3.38}]
+    }
+}
+for {set k 1} {$k <= 90} {incr k} {
+    set x [strip_x $x1 0.15 $k]
+    if {$k % 2} {
+        strip_via $x [expr {$y0 + 0.5}] [expr {$y0 + 1.7}]
+    } else {
+        strip_via $x [expr {$y0 + 2.08}] [expr {$y0 + 3.38}]
+    }
+}
+rect m2 [expr {$x0 - 0.02}] [expr {$y0 + 2.03}] [expr {$x1 + 43.51}] [expr {$y0 + 3.46}]
+
+# gate poly joined at both ends, every finger fed from both ends
+foreach x [list $x0 $x1] {
+    rect poly [expr {$x + 0.31}] [expr {$y0 + 3.55}] [expr {$x + 43.27}] [expr {$y0 + 3.88}]
+    rect poly [expr {$x + 0.22}] [expr {$y0 + 0.0}] [expr {$x + 43.18}] [expr {$y0 + 0.33}]
+}
+
+# M0 gate straps and the link at its left end
+rect m1 [expr {$x0 - 0.9}] [expr {$y0 + 3.6}] [expr {$x0 + 43.25}] [expr {$y0 + 4.4}]
+rect m1 [expr {$x0 - 0.9}] [expr {$y0 - 0.72}] [expr {$x0 + 42.77}] [expr {$y0 + 0.28}]
+rect m1 [expr {$x0 - 0.9}] [expr {$y0 - 0.72}] [expr {$x0 - 0.2}] [expr {$y0 + 4.4}]
+stack [expr {$x0 - 0.86}] [expr {$y0 + 1.2}] [expr {$x0 - 0.24}] [expr {$y0 + 3.0}]
+
+# M1 gate straps and the link at its right end
+rect m1 [expr {$x1 + 0.72}] [expr {$y0 + 3.6}] [expr {$x1 + 44.39}] [expr {$y0 + 4.4}]
+rect m1 [expr {$x1 + 0.24}] [expr {$y0 - 0.72}] [expr {$x1 + 44.39}] [expr {$y0 + 0.28}]
+rect m1 [expr {$x1 + 43.69}] [expr {$y0 - 0.72}] [expr {$x1 + 44.39}] [expr {$y0 + 4.4}]
+stack [expr {$x1 + 43.74}] [expr {$y0 + 2.2}] [expr {$x1 + 44.34}] [expr {$y0 + 3.8}]
+
+# REFERENCE
+# Fingers 1 and 2 are the reference. Fingers 0 and 3 are dummies with gate, source and
+# drain on vss.
+foreach k {0 1 3 4} {
+    strip_via [strip_x $xr 0.15 $k] [expr {$y0 + 0.5}] [expr {$y0 + 1.7}]
+}
+strip_via [strip_x $xr 0.15 2] [expr {$y0 + 2.08}] [expr {$y0 + 3.38}]
+rect poly [expr {$xr + 0.70}] [expr {$y0 + 3.55}] [expr {$xr + 1.42}] [expr {$y0 + 3.88}]
+rect poly [expr {$xr + 0.79}] [expr {$y0 + 0.0}] [expr {$xr + 1.51}] [expr {$y0 + 0.33}]
+rect m2 [expr {$xr - 0.05}] [expr {$y0 - 1.8}] [expr {$xr + 2.26}] [expr {$y0 + 1.75}]
+via1 [expr {$xr + 0.2}] [expr {$y0 - 1.73}] [expr {$xr + 2.0}] [expr {$y0 - 1.47}]
+rect m1 [expr {$xr + 0.72}] [expr {$y0 + 3.6}] [expr {$xr + 1.01}] [expr {$y0 + 4.35}]
+via1 [expr {$xr + 0.75}] [expr {$y0 + 4.0}] [expr {$xr + 1.01}] [expr {$y0 + 4.26}]
+rect m1 [expr {$xr + 1.68}] [expr {$y0 + 3.6}] [expr {$xr + 1.97}] [expr {$y0 + 5.1}]
+rect m1 [expr {$xr + 0.24}] [expr {$y0 - 1.4}] [expr {$xr + 0.53}] [expr {$y0 + 0.28}]
+rect m1 [expr {$xr + 1.2}] [expr {$y0 - 0.4}] [expr {$xr + 1.49}] [expr {$y0 + 0.28}]
+set iref_x1 [expr {$xr + 0.7}]
+set iref_x2 [expr {$xr + 1.3}]
+rect m2 $iref_x1 [expr {$y0 + 2.0}] $iref_x2 [expr {$row_c + 22.65}]
+label_port iref metal2 $iref_x1 [expr {$y0 + 6.0}] $iref_x2 [expr {$y0 + 7.0}]
+
+# ring to the vss rail at both ends
+foreach x [list [expr {$xr - 1.7}] [expr {$x1 + 44.6}]] {
+    via1 $x [expr {$y0 - 1.73}] [expr {$x + 0.8}] [expr {$y0 - 1.47}]
+    rect m2 $x 134.0 [expr {$x + 0.8}] [expr {$y0 - 1.44}]
+}
+
+# INPUT CAPACITOR AND SOURCE
+set cex_y [expr {$row_a_top - $cex_size - 0.4}]
+device xcex sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + 2.0}] $cex_y [list w $cex_size l $cex_size]
+rect m2 [expr {$x0 + 0.3}] [expr {$row_a_top - 0.5}] [expr {$x0 + 43.13}] [expr {$y0 + 1.75}]
+rect m3 [expr {$x0 + 2.5}] [expr {$row_a_top - 0.5}] [expr {$x0 + 2.0 + $cex_size + 1.3}] [expr {$row_a_top + 1.4}]
+via2 [expr {$x0 + 2.6}] [expr {$row_a_top + 0.3}] [expr {$x0 + 2.0 + $cex_size + 1.2}] [expr {$row_a_top + 1.3}]
+label_port src metal2 [expr {$x0 + 20}] [expr {$y0 + 0.6}] [expr {$x0 + 21}] [expr {$y0 + 1.6}]
+
+# gate feed: M0's link down to Cex's top plate and up to Rb
+rect m4 [expr {$x0 - 0.86}] [expr {$cex_y + $cex_size - 3.0}] [expr {$x0 - 0.24}] [expr {$row_c + 24.45}]
+rect m4 [expr {$x0 - 0.86}] [expr {$cex_y + $cex_size - 3.0}] [expr {$x0 + 4.0}] [expr {$cex_y + $cex_size - 2.0}]
+label_port gate metal4 [expr {$x0 - 0.86}] [expr {$y0 + 5.0}] [expr {$x0 - 0.24}] [expr {$y0 + 6.0}]
+
+# DRAIN AND TANK CAPACITORS
+set c1_x [expr {$x1 + 1.0}]
+set c1_y [expr {$row_a_top - $c1_size - 0.4}]
+set c2_x [expr {$c1_x + $c1_size + 1.86 + 1.5}]
+set c2_y [expr {$row_a_top - $c2_size - 0.4}]
+device xc1 sky130_fd_pr__cap_mim_m3_1 $c1_x $c1_y [list w $c1_size l $c1_size]
+device xc2 sky130_fd_pr__cap_mim_m3_1 $c2_x $c2_y [list w $c2_size l $c2_size]
+set drain_stack_x2 [expr {$c1_x + 0.8 * $c1_size}]
+rect m2 [expr {$x1 + 0.45}] [expr {$y0 + 0.3}] [expr {$x1 + 43.3}] [expr {$y0 + 1.75}]
+rect m2 [expr {$x1 + 0.45}] [expr {$row_a_top + 0.2}] [expr {$drain_stack_x2 + 0.3}] [expr {$y0 + 1.75}]
+label_port drain metal2 [expr {$x1 + 20}] [expr {$y0 + 0.6}] [expr {$x1 + 21}] [expr {$y0 + 1.6}]
+via2 [expr {$c1_x + 2.0}] [expr {$row_a_top + 1.6}] $drain_stack_x2 [expr {$row_a_top + 2.1}]
+via3 [expr {$c1_x + 2.0}] [expr {$row_a_top + 1.6}] $drain_stack_x2 [expr {$row_a_top + 2.1}]
+rect m4 [expr {$c1_x + 2.0}] [expr {$row_a_top - 2.0}] $drain_stack_x2 [expr {$row_a_top + 2.1}]
+
+# rf_out: C1's bottom plate across to C2's top plate, then up to the m3 tap wire
+set c1_strip [expr {$c1_x + $c1_size + 1.36}]
+rect m4 $c1_strip [expr {$row_a_top - 6.0}] [expr {$c2_x + 2.0}] [expr {$row_a_top - 2.0}]
+rect m4 [expr {$c2_x + 2.0}] [expr {$row_a_top - 3.0}] [expr {$c2_x + 4.0}] [expr {$row_a_top + 2.3}]
+via3 [expr {$c2_x + 2.1}] [expr {$row_a_top + 1.65}] [expr {$c2_x + 3.9}] [expr {$row_a_top + 2.15}]
+set tap_y1 [expr {$row_a_top + 1.5}]
+set tap_y2 [expr {$row_a_top + 3.5}]
+rect m3 [expr {$c2_x + 2.0}] $tap_y1 189.0 $tap_y2
+label_port rf_out metal3 170 $tap_y1 171 $tap_y2
+
+# cascode gate: M1's link down to the bypass capacitor and up to its resistor
+set ccas_x [expr {$c2_x + $c2_size + 1.86 + 1.5}]
+set ccas_y [expr {$row_a_top - 12.4}]
+device xccas sky130_fd_pr__cap_mim_m3_1 $ccas_x $ccas_y {w 12 l 12}
+set cas_x1 [expr {$x1 + 43.74}]
+set cas_x2 [expr {$x1 + 44.34}]
+rect m4 $cas_x1 [expr {$row_a_top + 2.7}] $cas_x2 [expr {$row_c + 1.6}]
+rect m4 $cas_x1 [expr {$row_a_top + 2.7}] [expr {$ccas_x + 3.5}] [expr {$row_a_top + 3.4}]
+rect m4 [expr {$ccas_x + 2.0}] [expr {$row_a_top - 2.0}] [expr {$ccas_x + 3.5}] [expr {$row_a_top + 3.4}]
+
+# vss bottoms of C2 and the bypass down to the rail
+rect m3 [expr {$c2_x + 1.0}] 135.0 [expr {$c2_x + $c2_size}] [expr {$c2_y + 0.5}]
+rect m3 [expr {$ccas_x + 1.0}] 135.0 [expr {$ccas_x + 11.0}] [expr {$ccas_y + 0.5}]
+
+# BIAS RESISTORS AND REFERENCE DECOUPLING
+# Rb lies across the top of the reference capacitor, gate end on the right
+set rb_x 30.0
+set rb_y [expr {$row_c + 24.0}]
+set rmon_x 69.0
+device xrb sky130_fd_pr__res_high_po_0p35 $rb_x $rb_y {l 30 guard 0} 90
+device xrmon sky130_fd_pr__res_high_po_0p35 $rmon_x $row_c {l 10 guard 0}
+set rmon_top [expr {$row_c + 14.16}]
+stack [expr {$rb_x + 32.3}] $rb_y [expr {$rb_x + 33.9}] [expr {$rb_y + 0.35}]
+rect m4 [expr {$x0 - 0.86}] [expr {$rb_y - 0.1}] [expr {$rb_x + 33.9}] [expr {$rb_y + 0.45}]
+via1 [expr {$rb_x + 0.3}] [expr {$rb_y + 0.045}] [expr {$rb_x + 1.9}] [expr {$rb_y + 0.305}]
+rect m2 [expr {$rb_x + 0.2}] [expr {$row_c + 21.8}] [expr {$rb_x + 2.0}] [expr {$rb_y + 0.35}]
+
+# upper end of the monitor resistor on iref, its lower end is vb
+via1 [expr {$rmon_x + 0.045}] [expr {$rmon_top - 1.9}] [expr {$rmon_x + 0.305}] [expr {$rmon_top - 0.3}]
+rect m2 $iref_x1 [expr {$rmon_top - 1.7}] [expr {$rmon_x + 0.35}] [expr {$rmon_top - 0.7}]
+via1 [expr {$rmon_x + 0.045}] [expr {$row_c + 0.3}] [expr {$rmon_x + 0.305}] [expr {$row_c + 1.9}]
+rect m2 [expr {$rmon_x - 0.5}] [expr {$row_c + 0.3}] [expr {$rmon_x + 1.5}] [expr {$row_c + 1.9}]
+label_port vb metal2 [expr {$rmon_x + 0.4}] [expr {$row_c + 0.5}] [expr {$rmon_x + 1.3}] [expr {$row_c + 1.7}]
+
+set cref_x 30.0
+device xcref sky130_fd_pr__cap_mim_m3_1 $cref_x $row_c {w 20 l 20}
+rect m4 [expr {$cref_x + 10.0}] [expr {$row_c + 18.0}] [expr {$cref_x + 11.0}] [expr {$row_c + 22.6}]
+via2 [expr {$cref_x + 10.05}] [expr {$row_c + 21.9}] [expr {$cref_x + 10.95}] [expr {$row_c + 22.55}]
+via3 [expr {$cref_x + 10.05}] [expr {$row_c + 21.9}] [expr {$cref_x + 10.95}] [expr {$row_c + 22.55}]
+rect m2 [expr {$rb_x + 0.2}] [expr {$row_c + 21.8}] $iref_x2 [expr {$row_c + 22.65}]
+# CREF's bottom plate to the ring's left end
+rect m3 [expr {$cref_x + 1.0}] [expr {$row_c - 1.5}] [expr {$cref_x + 3.0}] [expr {$row_c + 0.5}]
+via2 [expr {$cref_x + 1.1}] [expr {$row_c - 1.4}] [expr {$cref_x + 2.9}] [expr {$row_c - 0.6}]
+rect m2 [expr {$cref_x + 1.0}] [expr {$row_c - 1.5}] [expr {$xr - 0.9}] [expr {$row_c - 0.5}]
+rect m2 [expr {$xr - 1.7}] [expr {$y0 + 5.0}] [expr {$xr - 0.9}] [expr {$row_c - 0.5}]
+via1 [expr {$xr - 1.6}] [expr {$y0 + 5.17}] [expr {$xr - 1.0}] [expr {$y0 + 5.43}]
+
+# TAP DIVIDER, LOAD RESISTOR AND CASCODE FEED
+set rbot_x 150.5
+set rtop_x 153.0
+set rd_x 156.0
+set rcas_x 161.0
+device xrbot sky130_fd_pr__res_high_po_0p35 $rbot_x $row_c {l 20 guard 0}
+device xrtop sky130_fd_pr__res_high_po_0p35 $rtop_x $row_c {l 20 guard 0}
+device xrd sky130_fd_pr__res_high_po_2p85 $rd_x $row_c [list l $rd_length guard 0]
+device xrcas sky130_fd_pr__res_high_po_0p69 $rcas_x $row_c {l 4 guard 0}
+set divider_top [expr {$row_c + 24.16}]
+set rd_top [expr {$row_c + $rd_length + 4.16}]
+set rcas_top [expr {$row_c + 8.16}]
+
+# lower end of the bottom resistor to the ring's corner
+rect m1 [expr {$x1 + 45.14}] [expr {$y0 + 5.05}] [expr {$rbot_x + 0.3}] [expr {$row_c + 1.0}]
+
+# tap wire up between the divider resistors, into the top of one and the bottom of the other
+set tap_x1 151.4
+set tap_x2 152.2
+rect m3 $tap_x1 $tap_y1 $tap_x2 [expr {$divider_top - 0.2}]
+via1 [expr {$rtop_x + 0.045}] [expr {$row_c + 0.3}] [expr {$rtop_x + 0.305}] [expr {$row_c + 1.8}]
+rect m2 $tap_x1 [expr {$row_c + 0.3}] [expr {$rtop_x + 0.335}] [expr {$row_c + 1.8}]
+via2 [expr {$tap_x1 + 0.05}] [expr {$row_c + 0.4}] [expr {$tap_x2 - 0.05}] [expr {$row_c + 1.7}]
+via1 [expr {$rbot_x + 0.045}] [expr {$divider_top - 1.9}] [expr {$rbot_x + 0.305}] [expr {$divider_top - 0.3}]
+rect m2 $rbot_x [expr {$divider_top - 1.9}] $tap_x2 [expr {$divider_top - 0.3}]
+via2 [expr {$tap_x1 + 0.05}] [expr {$divider_top - 1.8}] [expr {$tap_x2 - 0.05}] [expr {$divider_top - 0.4}]
+
+# drain from M1's plate to the load resistor
+rect m2 [expr {$x1 + 43.0}] [expr {$y0 + 0.5}] [expr {$rd_x + 2.3}] [expr {$y0 + 1.8}]
+rect m2 [expr {$rd_x + 0.5}] [expr {$y0 + 0.5}] [expr {$rd_x + 2.3}] [expr {$row_c + 1.9}]
+via1 [expr {$rd_x + 0.6}] [expr {$row_c + 0.4}] [expr {$rd_x + 2.2}] [expr {$row_c + 1.6}]
+
+# cascode gate into the lower end of its resistor
+rect m4 $cas_x1 [expr {$row_c + 0.5}] [expr {$rcas_x + 0.69}] [expr {$row_c + 1.6}]
+stack $rcas_x [expr {$row_c + 0.4}] [expr {$rcas_x + 0.69}] [expr {$row_c + 1.7}]
+
+# upper ends on vdd, over to the right finger
+set vdd_y1 [expr {$divider_top + 0.8}]
+set vdd_y2 [expr {$divider_top + 1.8}]
+via1 [expr {$rtop_x + 0.045}] [expr {$divider_top - 1.9}] [expr {$rtop_x + 0.305}] [expr {$divider_top - 0.3}]
+rect m2 $rtop_x [expr {$divider_top - 1.9}] [expr {$rtop_x + 0.5}] $vdd_y2
+via1 [expr {$rd_x + 0.6}] [expr {$rd_top - 1.6}] [expr {$rd_x + 2.2}] [expr {$rd_top - 0.4}]
+rect m2 [expr {$rd_x + 0.5}] [expr {$rd_top - 1.7}] [expr {$rd_x + 2.3}] $vdd_y2
+via1 [expr {$rcas_x + 0.2}] [expr {$rcas_top - 1.6}] [expr {$rcas_x + 0.49}] [expr {$rcas_top - 0.4}]
+rect m2 [expr {$rcas_x + 0.1}] [expr {$rcas_top - 1.7}] [expr {$rcas_x + 0.6}] $vdd_y2
+rect m2 $rtop_x $vdd_y1 [expr {$finger_right + 2.0}] $vdd_y2
+via2 [expr {$finger_right + 0.1}] [expr {$vdd_y1 + 0.1}] [expr {$finger_right + 1.9}] [expr {$vdd_y2 - 0.1}]
+via3 [expr {$finger_right + 0.1}] [expr {$vdd_y1 + 0.1}] [expr {$finger_right + 1.9}] [expr {$vdd_y2 - 0.1}]
+rect m4 $finger_right 126.6 [expr {$finger_right + 2.0}] $vdd_y2
+
+# ESD PADS
+set esd_in [esd_pad 3.0 left]
+label_port rf_in metal2 [lindex $esd_in 0] 145.0 [lindex $esd_in 1] 146.0
+esd_pad 182.0 right
+rect m3 188.0 154.5 189.0 $tap_y2
+via2 188.1 154.6 188.9 157.4
+
+# PMOS rings and sources on the vdd fingers
+rect m1 16.0 154.6 [expr {$finger_left + 2.0}] 155.6
+rect m1 $finger_right 154.6 181.25 155.6
+stack [expr {$finger_left + 0.1}] 154.7 [expr {$finger_left + 1.9}] 155.5
+stack [expr {$finger_right + 0.1}] 154.7 [expr {$finger_right + 1.9}] 155.5
+
+# SUPPLY CLAMP
+# along the rails, drains on vdd through the left finger
+set clamp_x 23.0
+set clamp_y 138.6
+device xclamp sky130_fd_pr__nfet_01v8 $clamp_x $clamp_y {w 10 l 0.5 nf 20 guard 0}
+set clamp_mid [expr {$clamp_y + 5.44}]
+set clamp_right [expr {$clamp_x + 16.09}]
+ring p [expr {$clamp_x - 1.0}] [expr {$clamp_y - 1.0}] [expr {$clamp_right + 1.0}] [expr {$clamp_y + 11.88}]
+for {set k 0} {$k <= 20} {incr k} {
+    set x [strip_x $clamp_x 0.5 $k]
+    if {$k % 2} {
+        strip_via $x [expr {$clamp_mid + 0.2}] [expr {$clamp_mid + 4.9}]
+    } else {
+        strip_via $x [expr {$clamp_mid - 4.9}] [expr {$clamp_mid - 0.2}]
+    }
+}
+rect m1 $clamp_x [expr {$clamp_mid + 5.16}] $clamp_right [expr {$clamp_y + 11.7}]
+rect m1 $clamp_x [expr {$clamp_y - 0.9}] $clamp_right [expr {$clamp_mid - 5.16}]
+rect m2 [expr {$clamp_x - 0.1}] [expr {$clamp_mid + 0.15}] [expr {$clamp_right + 0.1}] [expr {$clamp_mid + 5.0}]
+rect m2 [expr {$clamp_x - 0.1}] [expr {$clamp_y - 0.7}] [expr {$clamp_right + 0.1}] [expr {$clamp_mid - 0.15}]
+via1 [expr {$clamp_x + 0.5}] [expr {$clamp_y - 0.6}] [expr {$clamp_right - 0.5}] [expr {$clamp_y - 0.1}]
+rect m2 $finger_left [expr {$clamp_mid + 1.0}] $clamp_x [expr {$clamp_mid + 4.0}]
+via2 [expr {$finger_left + 0.1}] [expr {$clamp_mid + 1.1}] [expr {$finger_left + 1.9}] [expr {$clamp_mid + 3.9}]
+via3 [expr {$finger_left + 0.1}] [expr {$clamp_mid + 1.1}] [expr {$finger_left + 1.9}] [expr {$clamp_mid + 3.9}]
+via1 [expr {$clamp_x - 0.5}] 137.47 [expr {$clamp_right + 0.5}] 137.73
+rect m2 [expr {$clamp_x - 0.5}] 134.0 [expr {$clamp_right + 0.5}] [expr {$clamp_y - 0.5}]
+
+# PORTS AND OUTPUT
+port makeall
+select top cell
+expand
+file mkdir build/layout
+gds write build/layout/kagrel_core.gds
+quit -noprompt
