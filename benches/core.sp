@@ -1,5 +1,4 @@
 * Kagrel core S-parameters in its package, no detector, mux or test-pin pad
-.include cells/kagrel_core.spice
 .include package/kagrel_package.spice
 
 * SUPPLY AND PORTS

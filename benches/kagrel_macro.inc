@@ -1,4 +1,3 @@
-.include cells/kagrel_core.spice
 .include cells/kagrel_top.spice
 .include package/kagrel_package.spice
 

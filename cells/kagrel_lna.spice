@@ -10,23 +10,26 @@ XM0 mid gate src vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=45.48 as=44.5
 * Cex lowers the gate Q so that most of the series inductance can sit off-chip at Q 30.
 * 0.27 pF brings Cgs+Cex to 0.53 pF, the sizing script's quietest input with gm Ls/Ct
 * at 50 ohm.
-XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=11.47 L=11.47
+XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=12.35 L=12.35
 
 * CASCODE
 * same width as M0 and drawn in line with it, so M0's last mid strip is M1's first
 XM1 drain cas mid vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=44.55 as=44.49 pd=299.7 ps=299.66
-* The gate bypass is kept small on purpose. 0.3 pF leaves M1's gate at about -j220 ohm in
-* band, which kept Rollett K over 1 at ff_cold where 1.25 pF did not.
+* The gate bypass is small and damped on purpose. A plain bypass lets M1's gate ring with
+* the vss bonds, and the extracted core fell to Rollett K of 0.01 to 0.69 near 5.3 GHz.
+* 400 ohm in series with 0.3 pF holds the gate resistive above the band and brought K
+* back over 1.2 at every corner.
 XRCAS vdd cas vss sky130_fd_pr__res_high_po_0p69 l=4
-XCCAS cas vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XRDAMP cas cas_bypass vss sky130_fd_pr__res_high_po_2p85 l=2.25
+XCCAS cas_bypass vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * TANK
 * Rd in parallel with the Q 8 spiral sets the drain resistance, and with it the gain,
 * because the tap itself must stay matched to 50 ohm. 795 ohm and C1 are the sizing
 * script's values for a 50 ohm tap at 15 dB. C2 is held at 0.45 pF, because with the
 * output bond it rings near 5 GHz and lowers Rollett K as it grows.
-XRD vdd drain vss sky130_fd_pr__res_high_po_2p85 l=5.72
-XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=19.62 L=19.62
+XRD vdd drain vss sky130_fd_pr__res_high_po_2p85 l=4.16
+XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=19.69 L=19.69
 XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85
 
 * TAP BIAS

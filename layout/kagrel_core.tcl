@@ -1,9 +1,10 @@
 # TANK AND INPUT SIZES
 # these follow XCEX, XRD, XC1 and XC2 in cells/kagrel_lna.spice
-set cex_size 11.47
-set rd_length 5.72
-set c1_size 19.62
+set cex_size 12.35
+set rd_length 4.16
+set c1_size 19.69
 set c2_size 14.85
+set damping_length 2.25                    ;# XRDAMP, the cascode bypass's series resistor
 
 # GEOMETRY HELPERS
 # Coordinates are in um and snap to the 5 nm grid.
@@ -385,15 +386,28 @@ set tap_y2 [expr {$row_a_top + 3.5}]
 rect m3 [expr {$c2_x + 2.0}] $tap_y1 189.0 $tap_y2
 label_port rf_out metal3 170 $tap_y1 171 $tap_y2
 
-# cascode gate: M1's link down to the bypass capacitor and up to its resistor
+# cascode gate: M1's link up to its feed resistor and down the right side of the
+# damping resistor into its lower end; the upper end reaches the bypass capacitor's top
+# plate from above, because m4 across the capacitor's side strip would land on vss
 set ccas_x [expr {$c2_x + $c2_size + 1.86 + 1.5}]
 set ccas_y [expr {$row_a_top - 12.4}]
 device xccas sky130_fd_pr__cap_mim_m3_1 $ccas_x $ccas_y {w 12 l 12}
+set rdamp_x [expr {$ccas_x + 14.0}]
+set rdamp_y [expr {$row_a_top - 12.0}]
+set rdamp_top [expr {$rdamp_y + $damping_length + 4.16}]
+device xrdamp sky130_fd_pr__res_high_po_2p85 $rdamp_x $rdamp_y [list l $damping_length guard 0]
 set cas_x1 [expr {$x1 + 43.74}]
 set cas_x2 [expr {$x1 + 44.34}]
 rect m4 $cas_x1 [expr {$row_a_top + 2.7}] $cas_x2 [expr {$row_c + 1.6}]
-rect m4 $cas_x1 [expr {$row_a_top + 2.7}] [expr {$ccas_x + 3.5}] [expr {$row_a_top + 3.4}]
-rect m4 [expr {$ccas_x + 2.0}] [expr {$row_a_top - 2.0}] [expr {$ccas_x + 3.5}] [expr {$row_a_top + 3.4}]
+rect m4 $cas_x1 [expr {$row_a_top + 2.7}] [expr {$rdamp_x + 4.5}] [expr {$row_a_top + 3.4}]
+rect m4 [expr {$rdamp_x + 3.5}] [expr {$rdamp_y + 0.3}] [expr {$rdamp_x + 4.5}] [expr {$row_a_top + 3.4}]
+rect m4 [expr {$rdamp_x + 0.5}] [expr {$rdamp_y + 0.3}] [expr {$rdamp_x + 4.5}] [expr {$rdamp_y + 1.7}]
+stack [expr {$rdamp_x + 0.6}] [expr {$rdamp_y + 0.4}] [expr {$rdamp_x + 2.2}] [expr {$rdamp_y + 1.6}]
+
+stack [expr {$rdamp_x + 0.6}] [expr {$rdamp_top - 1.6}] [expr {$rdamp_x + 2.2}] [expr {$rdamp_top - 0.4}]
+rect m4 [expr {$rdamp_x + 0.5}] [expr {$rdamp_top - 1.7}] [expr {$rdamp_x + 2.3}] [expr {$row_a_top + 1.8}]
+rect m4 [expr {$ccas_x + 2.0}] [expr {$row_a_top + 0.3}] [expr {$rdamp_x + 2.3}] [expr {$row_a_top + 1.8}]
+rect m4 [expr {$ccas_x + 2.0}] [expr {$row_a_top - 2.0}] [expr {$ccas_x + 3.5}] [expr {$row_a_top + 1.8}]
 
 # vss bottoms of C2 and the bypass down to the rail
 rect m3 [expr {$c2_x + 1.0}] 135.0 [expr {$c2_x + $c2_size}] [expr {$c2_y + 0.5}]

@@ -1,7 +1,7 @@
 .subckt kagrel_package port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss
 * values from the sizing script at tt, fixed for every corner
-+ cdc_in=15p cm=1.594p lm=4.750n lbond_gate=1.0n lbond_src=0.9514n
-+ ld=4.728n lbond_out=1.0n cdc_out=15p
++ cdc_in=15p cm=1.889p lm=4.201n lbond_gate=1.0n lbond_src=1.028n
++ ld=4.284n lbond_out=1.0n cdc_out=15p
 .param f0=2.44e9 w0={2*3.141592653589793*f0}
 .param qspiral=8 qbond=30 qcoil=30 qcap=100
 

@@ -87,9 +87,8 @@ set parameter_names {
     supply_bond_length supply_bond_count
     spiral_q board_coil_q board_cap_q dc_block gate_trace_resistance
     poly_sheet gate_finger_width gate_length gate_fingers gate_contact bias_resistor
-    cascode_bypass cascode_bias_resistor tap_bias_resistor
+    cascode_bypass cascode_damping cascode_bias_resistor tap_bias_resistor
     supply_decoupling snubber_resistance snubber_cap
-    gate_wire_cap source_wire_cap mid_wire_cap drain_wire_cap tap_wire_cap
     noise_alpha gate_noise_ratio noise_correlation
     cex_max gate_coil_max intermediate_min intermediate_max
 }
@@ -441,21 +440,18 @@ proc network {parameters op design {f ""}} {
     # M0 is its measured Y-parameters with the body on vss, and its noise is a separate
     # source pair. Rb returns through the reference's decoupling, which sits on vss.
     lappend elements [list admittance rb gate vss [list [expr {1.0/($res_scale*[dict get $parameters bias_resistor])}] 0.0] rb $kelvin]
-    lappend elements [list admittance wire_gate gate vss [list 0.0 [expr {$w*[dict get $parameters gate_wire_cap]}]] {} $kelvin]
     lappend elements [list admittance cex gate src [list 0.0 [expr {$w*$cap_scale*[dict get $design cex]}]] {} $kelvin]
     lappend elements [list yblock m0 {gate x src vss} [scaled_block [dict get $op y0] [expr {$f/$centre}]]]
     lassign [device_noise $op $parameters $kelvin] sid sig correlation
     lappend elements [list device m0_noise x src gate $sid $sig $correlation device]
-    lappend elements [list admittance wire_src src vss [list 0.0 [expr {$w*[dict get $parameters source_wire_cap]}]] {} $kelvin]
     set ls [expr {$bond_l*[dict get $design ls_length]/[dict get $design ls_count]}]
     lappend elements [list impedance ls src 0 [coil $ls $bond_q $w] bonds $kelvin]
 
-    # cascode, noiseless, with its gate on the small bypass and the bias resistor
-    lappend elements [list admittance wire_mid x vss [list 0.0 [expr {$w*[dict get $parameters mid_wire_cap]}]] {} $kelvin]
+    # cascode, noiseless, with its gate on the damped bypass and the bias resistor
     lappend elements [list yblock m1 {cas drain x vss} [scaled_block [dict get $op y1] [expr {$f/$centre}]]]
-    lappend elements [list admittance cascode_bypass cas vss [list 0.0 [expr {$w*$cap_scale*[dict get $parameters cascode_bypass]}]] {} $kelvin]
+    lappend elements [list impedance cascode_bypass cas vss [list [expr {$res_scale*[dict get $parameters cascode_damping]}] \
+        [expr {-1.0/($w*$cap_scale*[dict get $parameters cascode_bypass])}]] cascode $kelvin]
     lappend elements [list admittance cascode_bias cas vdd [list [expr {1.0/($res_scale*[dict get $parameters cascode_bias_resistor])}] 0.0] cascode $kelvin]
-    lappend elements [list admittance wire_drain drain vss [list 0.0 [expr {$w*[dict get $parameters drain_wire_cap]}]] {} $kelvin]
     lappend elements [list admittance detector drain vss [measured $op gdet_drain cdet_drain $w] detector $kelvin]
 
     # supply
@@ -482,12 +478,26 @@ proc network {parameters op design {f ""}} {
     lappend elements [list admittance tap_top tap vdd $tap_bias tank $kelvin]
     lappend elements [list admittance tap_bottom tap vss $tap_bias tank $kelvin]
     lappend elements [list admittance pad_tap tap 0 $pad {} $kelvin]
-    lappend elements [list admittance wire_tap tap vss [list 0.0 [expr {$w*[dict get $parameters tap_wire_cap]}]] {} $kelvin]
     lappend elements [list admittance esd_tap_vss tap vss [measured $op gesd_tap_vss cesd_tap_vss $w] pad_esd $kelvin]
     lappend elements [list admittance esd_tap_vdd tap vdd [measured $op gesd_tap_vdd cesd_tap_vdd $w] pad_esd $kelvin]
     lappend elements [list impedance output_bond tap q [coil [expr {$bond_l*[dict get $parameters output_bond_length]}] $bond_q $w] bonds $kelvin]
     lappend elements [list impedance cdc_out q out [capacitor [dict get $parameters dc_block] $board_cap_q $w] tank $kelvin]
     lappend elements [list admittance load out 0 [list [expr {1.0/$rs}] 0.0] {} $kelvin]
+
+    # wiring between the cell's nets, parameters named wire_NODE_NODE
+    foreach name [lsort [dict keys $parameters wire_*]] {
+        if {![regexp {^wire_([a-z]+)_([a-z]+)$} $name -> first second]} {
+            error "cannot read the nets of $name"
+        }
+        set ends {}
+        foreach net [list $first $second] {
+            if {$net ni {gate src mid cas drain tap vdd vss}} {
+                error "$name names an unknown net $net"
+            }
+            lappend ends [expr {$net eq "mid" ? "x" : $net}]
+        }
+        lappend elements [list admittance $name {*}$ends [list 0.0 [expr {$w*[dict get $parameters $name]}]] {} $kelvin]
+    }
     return $elements
 }
 

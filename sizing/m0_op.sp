@@ -1,5 +1,6 @@
 Kagrel M0 and M1 at their bias, the ESD pads and the detector's load, small-signal at 2.44 GHz
 .include build/sizing/kagrel_lna_devices.spice
+.include cells/kagrel_bias.spice
 
 * BIAS AS IN THE CELL
 * The stack runs from the bias cell and the bench current, with the cascode gate at

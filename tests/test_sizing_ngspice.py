@@ -151,6 +151,15 @@ def junction(name, pad, rail, op, key):
     return [f"R{name} {pad} {rail} {1 / conductance:.9e}", f"C{name} {pad} {rail} {capacitance:.9e}"]
 
 
+def wire_lines(params):
+    nets = {"tap": "rf_out"}
+    lines = []
+    for name in sorted(key for key in params if key.startswith("wire_")):
+        first, second = name.split("_")[1:]
+        lines.append(f"C{name} {nets.get(first, first)} {nets.get(second, second)} {params[name]:.9e}")
+    return lines
+
+
 def core_lines(printed, params, op, op_tt, w, kelvin):
     """kagrel_lna, Rb, the ESD pads at rf_in and rf_out and the detector's load, with
     the cell's MIM capacitors and poly resistors scaled to the corner."""
@@ -180,7 +189,8 @@ def core_lines(printed, params, op, op_tt, w, kelvin):
         f"Cex gate src {cap * printed['cex']:.9e}",
         *admittance_block("m1", ("cas", "drain", "mid", "vss"), op, "y1", w),
         f"Rcas vdd cas {res * params['cascode_bias_resistor']:.9e}",
-        f"Ccas cas vss {cap * params['cascode_bypass']:.9e}",
+        f"Rdamp cas cas_bypass {res * params['cascode_damping']:.9e}",
+        f"Ccas cas_bypass vss {cap * params['cascode_bypass']:.9e}",
         f"Rd vdd drain {res * printed['rd']:.9e}",
         f"C1 drain rf_out {cap * printed['c1']:.9e}",
         f"C2 rf_out vss {cap * printed['c2']:.9e}",
@@ -189,11 +199,7 @@ def core_lines(printed, params, op, op_tt, w, kelvin):
         f"Cdec vdd vss {cap * params['supply_decoupling']:.9e}",
         f"Rsnub vdd snub {res * params['snubber_resistance']:.9e}",
         f"Csnub snub vss {cap * params['snubber_cap']:.9e}",
-        f"Cwgate gate vss {params['gate_wire_cap']:.9e}",
-        f"Cwsrc src vss {params['source_wire_cap']:.9e}",
-        f"Cwmid mid vss {params['mid_wire_cap']:.9e}",
-        f"Cwdrain drain vss {params['drain_wire_cap']:.9e}",
-        f"Cwtap rf_out vss {params['tap_wire_cap']:.9e}",
+        *wire_lines(params),
         # the reference's decoupling holds Rb's far end at vss
         f"Rb gate vss {res * printed['rb']:.9e}",
         *junction("esd_in_vss", "rf_in", "vss", op, "esd_in_vss"),
