@@ -18,4 +18,4 @@ Both ports are nearly lossless near 5 GHz (the board match on one side and the t
 - A 400 ohm res_high_po (2.85 um wide, 2.25 um long) in series with the 0.3 pF bypass keeps M1's gate resistive above the band and leaves the 2.4 kohm feed to vdd as it was.
 - The sizing script carries the series resistor and the extracted wiring between the cell's nets (`wire_*` in params.txt), and the gain target is 14 dB, because with the extracted wiring no 50 ohm tap was found at 14.5 dB with C2 at 0.45 pF.
 
-We compared series resistances of 200 to 700 ohm, gate stoppers of 20 to 500 ohm between the bypass and M1's gate, and a plain resistor to vdd without a bypass, on copies of the extracted core's decks at every corner. Only the series resistor of 400 to 500 ohm kept K above 1.15 at all five. With the design resized and drawn again, the core bench gives K of 1.43 to 1.65 (`signoff sim signoff/kagrel_core.toml core --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`), and the whole macro on the extracted core gives 1.44 to 1.66 (`signoff sim signoff/kagrel.toml sparam --corner ... --samples 0`). NF at tt rose from 1.75 to 2.04 dB, because M1 is now a weaker cascode above the band and its damped gate adds noise.
+We compared series resistances of 200 to 700 ohm, gate stoppers of 20 to 500 ohm between the bypass and M1's gate, and a plain resistor to vdd without a bypass, on copies of the extracted core's decks at every corner. Only the series resistor of 400 to 500 ohm kept K above 1.15 at all five. With the design resized and drawn again, the core bench gives K of 1.43 to 1.65 (`signoff sim signoff/kagrel_core.toml core --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`), and the whole macro on the extracted core gives 1.44 to 1.66 (`signoff sim signoff/kagrel.toml sparam --corner ... --samples 0`). The price is noise. The sizing script, at 15 dB and without the extracted wiring, gives 1.74 dB at tt without the series resistor and 2.08 dB with it, and the noise bench on the extracted macro gives 2.04 dB at tt and 2.63 dB at ss_hot.
