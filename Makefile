@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-TT_BENCHES := sparam noise detector power function esd
+TT_BENCHES := sparam noise detector detector_corner power function esd
 
 # SIZING
 SIZING_CORNERS := tt ss_hot ff_cold
@@ -9,7 +9,7 @@ SIZING_OPS := $(SIZING_CORNERS:%=build/sizing/m0_op_%.txt)
 
 .PHONY: all sizing benches test
 
-all: sizing benches
+all: sizing layout benches
 
 # M0 and M1 come out of the cell, and signoff supplies the locked corner's models
 build/sizing/kagrel_lna_devices.spice: cells/kagrel_lna.spice sizing/cell_devices.awk
@@ -59,7 +59,7 @@ doc/kagrel_core_layout.png: build/layout/kagrel_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # CI
-test: sizing
+test: sizing layout
 	$(PYTHON) -m pytest tests
 	set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
