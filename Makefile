@@ -93,7 +93,7 @@ compression:
 	$(call record,compression,compression,ss_cold,compression_ss_cold.txt,gain_at_N is the transient power gain in dB at an available input of -35 + 2.5 N dBm)
 
 g3-phase:
-	$(call record,g3-phase,g3_phase,tt ss_cold ff_hot,g3_phase.txt,gain_mag_N and gain_mdeg_N (millidegrees) are the output against the source emf at -35 dBm (N = 0) and -25 dBm (N = 1))
+	$(call record,g3-phase,g3_phase,tt ss_cold ff_hot,g3_phase.txt,gain_mag_N and gain_deg_N are the output against the source emf at -35 dBm (N = 0) and -25 dBm (N = 1), and phase_change_mdeg is gain_deg_1 less gain_deg_0 in millidegrees)
 
 # figures of the 16 fixed-seed samples at tt, beside the locked mismatch rows
 mismatch:

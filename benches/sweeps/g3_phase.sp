@@ -18,7 +18,7 @@ save v(port2) v(sig)
 
 * PHASORS
 * the fundamental of the output against the source emf, by a DFT over 20 periods at the end;
-* echo keeps six digits, so the phase is printed in millidegrees
+* echo keeps six digits, so the phase's change between the levels is printed in millidegrees
 let level = 0
 foreach pin -35 -25
   let emf = sqrt(8*50*1e-3*10^($pin/10))
@@ -35,8 +35,13 @@ foreach pin -35 -25
   let gain_mag = sqrt((out_re^2 + out_im^2)/(sig_re^2 + sig_im^2))
   let gain_deg = (atan(out_im/out_re) - atan(sig_im/sig_re))*180/pi
   echo "gain_mag_$&level = $&gain_mag"
-  let gain_mdeg = 1000*gain_deg
-  echo "gain_mdeg_$&level = $&gain_mdeg"
+  echo "gain_deg_$&level = $&gain_deg"
+  if level eq 0
+    set first_plot = $curplot
+  else
+    let phase_change_mdeg = 1000*(gain_deg - {$first_plot}.gain_deg)
+    echo "phase_change_mdeg = $&phase_change_mdeg"
+  end
   let level = level + 1
 end
 .endc
