@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, then a second time with cases worked through the plan and the specification. Each finding below is kept with the test or run that covers it now. Where that test or run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reading and hand calculation, then a second time with cases worked through the plan and the specification. The first landed circuit was then read and run outside CI, and the findings of that review are in their own table. Each finding below is kept with the test or run that covers it now. Where that test or run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -18,23 +18,23 @@ Findings of the first review
    * - R1
      - M0 at 200 um has only 160 to 250 fF of Cgs, so the pad capacitance pulls the pad-side resistance to about 9 ohm. The input network then costs 1.3 to 2.8 dB and NF reaches 4.4 to 5.4 dB at ss_hot.
      - blocker
-     - Cex (MIM, 0.34 pF) across gate and source brings Cgs+Cex to 0.6 pF. The sizing script chooses Cex, Lg and the intermediate resistance by the lowest noise factor of the lossy network. It settled on 40 ohm and no spiral (Lg = 0).
-     - Sizing-script tests against ngspice on a linear device (Re and Im of Zin, S11, S21, NF) and its S11 at the ss_hot and ff_cold device values. On transistors, the nf and s11 rows at ss_hot (2.15 dB and -14.8 dB).
+     - Cex (MIM, 0.31 pF) across gate and source brings Cgs+Cex to 0.57 pF. The sizing script chooses Cex, Lg and the intermediate resistance by the lowest noise factor of the lossy network. It settles on 50 ohm and no spiral (Lg = 0), both on their physical bounds (see V4).
+     - Sizing-script tests against ngspice on a linear device (Re and Im of Zin, S11, S21, NF) and its S11 at the ss_hot and ff_cold device values. On the extracted core, the nf and s11 rows at ss_hot (2.63 dB and -13.6 dB).
    * - R2
      - Rb of 10 kohm on a gate node whose source-side parallel resistance is 2.7 to 4.6 kohm adds 0.6 to 1 dB.
      - major
-     - Rb is 30.8 kohm of res_high_po, 154 times the gate node's Rp of 200 ohm in the script. The script prints Rb's term as Rp/Rb.
-     - ``make gate-noise``: Rb ten times larger moves NF by 0.028 dB at tt and 0.034 dB at ff_hot with res low (``doc/runs/gate_noise.txt``).
+     - Rb is 30.8 kohm of res_high_po, 161 times the gate node's Rp of 191 ohm in the script. The script prints Rb's term beside the Rp/Rb estimate.
+     - ``make gate-noise`` on the schematic core: Rb ten times larger moves NF by 0.026 dB at tt and 0.031 dB at ff_hot with res low (``doc/runs/gate_noise.txt``).
    * - R3
      - A 25 ohm term with 200 fF needs Ls under any bond. Returned through the vss pair it gives S11 of -4 to -5 dB, and an ideal Ls to node 0 would hide it.
      - blocker
-     - Ls is two bonds of 0.86 mm from src to the package ground, apart from vss. The script refuses an Ls shorter than the shortest bond set.
+     - Ls is two bonds of 1.03 mm from src to the package ground, apart from vss. The script refuses an Ls shorter than the shortest bond set.
      - The sparam bench with the bonded fixture. The refused short-Ls case in the sizing tests.
    * - R4
      - A tap matched to 50 ohm gives 20 to 25 dB, so it cannot set the gain, and the drain can swing only about 0.75 V at 1.62 V.
      - major
-     - The tap stays matched, and the gain is set by Cex and by Rd (630 ohm) across the tank. The tap is held at vdd/2 behind the board DC block.
-     - The s21 row at ss_cold (14.1 dB). ``make compression`` at ss_cold: the gain falls by 1 dB at about -7.5 dBm available input (``doc/runs/compression_ss_cold.txt``). The iip3 row comes with the model.
+     - The tap stays matched, and the gain is set by Cex and by Rd (617 ohm) across the tank. The tap is held at vdd/2 behind the board DC block.
+     - The s21 row at ss_cold (13.4 dB on the extracted core). ``make compression`` at ss_cold on the schematic core: the gain falls by 1 dB between -12.5 and -10 dBm available input (``doc/runs/compression_ss_cold.txt``). The iip3 row comes with the model.
    * - R5
      - A3 fitted with a point at -15 dBm lies above P1dB, and a part of -12 dBm IIP3 reads -9.8 dBm.
      - major
@@ -44,12 +44,12 @@ Findings of the first review
      - A square-law rise scales with output power, and a detector sized for 40 mV at tt gives 10 to 18 mV at ss_hot.
      - major
      - The detector follower senses the drain, which swings two to three times the tap, in moderate inversion.
-     - The detector row at every corner (114 mV at ss_hot) and detector_mismatch (140 mV worst of 16).
+     - The detector row at every corner (84.6 mV at ss_hot on the extracted core) and detector_mismatch (101 mV worst of 16).
    * - R7
      - The locked configuration is of kind models, which has no DRC, LVS or extraction, so a layout fault could fail nothing.
      - blocker
      - A kind analog configuration for kagrel_core, with its limits locked before the core is drawn.
-     - Not built yet. It comes with the layout, and stands in ``signoff/pending``.
+     - Covered. ``signoff/kagrel_core.toml`` runs DRC, LVS, extraction and the core_s21 row on the drawn core, and the layout_dropped_contact fault fails its lvs check. Every row of the models configuration runs on the extracted core.
 
 Cases of the second review
 --------------------------
@@ -67,7 +67,7 @@ Cases of the second review
      - Real a1 and a3 fitted to output amplitudes see only the part of the third-order gain in phase with the fundamental. A G3 at 75 degrees from G1 reads 6 dB too well.
      - major
      - The model fit must take the amplitude and phase of each single-tone run, solve the complex G3 and give a3 from its magnitude, and check the complex fit at -30 dBm. The rule is in the iip3 row's pending reason.
-     - ``make g3-phase`` at tt, ss_cold and ff_hot: G3 lies 160 to 167 degrees from G1, so an in-phase fit would err by under 0.3 dB on this design (worked from ``doc/runs/g3_phase.txt``). The model itself is not built yet.
+     - ``make g3-phase`` at tt, ss_cold and ff_hot on the schematic core: G3 lies 158 to 172 degrees from G1, so an in-phase fit would err by under 0.4 dB on this design (worked from ``doc/runs/g3_phase.txt``). The model itself is not built yet.
    * - S2
      - Bit order and the load edge of the serial word are open, so a tester sending MSB first can load 0101 for the detector word.
      - major
@@ -76,8 +76,8 @@ Cases of the second review
    * - S3
      - The noise figure left out M0's gate resistance, which the specification does not exempt.
      - minor
-     - M0 is 90 fingers of 3 um contacted at both ends. Its gate poly and contacts (1.72 ohm) are a resistor in kagrel_lna, and the sizing script carries the same term.
-     - The nf rows, which now include it. ``make gate-noise``: with the resistor shorted NF reads 0.073 dB lower at tt and 0.096 dB lower at ff_hot (``doc/runs/gate_noise.txt``).
+     - M0 is 90 fingers of 3 um fed from both ends. Its gate poly and contacts (1.72 ohm) are a resistor in the package fixture ahead of the gate port, because LVS refuses an ideal resistor in the drawn core, and the sizing script carries the same term in the same place.
+     - The nf rows, which include it. ``make gate-noise``: with the resistor shorted NF reads 0.26 dB lower at tt and 0.29 dB lower at ff_hot (``doc/runs/gate_noise.txt``), more than the 0.07 dB it cost inside the cell, because it now also carries Cex's current.
 
 Findings from the design work
 -----------------------------
@@ -95,9 +95,82 @@ Findings from the design work
      - The planted fault that drops the junction areas of the ESD pad devices was expected to take S11 to about -3 dB. With Cex the input Q is low. In the faults check of ``signoff run`` the patched copy still gives S11 of -13.8 dB at worst (ff_hot), so the s11 row cannot see it.
      - minor
      - The fault stays aimed at s11 as a listed miss. A project row holds the ESD pad capacitance at 0.8 V to at least 90 fF (104 to 138 fF over the corners), which the same patch takes to 29 fF at tt.
-     - The esd_no_junction_area fault (listed miss) and the esd_no_junction_area_pad fault on the pad capacitance row.
+     - The esd_no_junction_area fault (listed miss) and the esd_no_junction_area_pad fault on the pad capacitance row. Since the core is drawn, the patch reaches only the schematic pad (test pin and esd bench), so the s11 row cannot see it at all.
    * - D2
      - The sizing script treated M1's gate as an AC ground. With its small bypass the tank reaches M0's drain, and the gate node carried about 10 ohm less reactance than the script's. S11 on transistors was -11.7 dB against a predicted -25 dB.
      - major
      - The script now stamps M0's and M1's Y-parameters from an operating point of the biased stack, with the bypass, the wire loads and the measured Rb.
-     - The sizing tests against ngspice, and the s11 row (-17.9 dB at tt).
+     - The sizing tests against ngspice, and the s11 row (-17.1 dB at tt on the extracted core).
+   * - D3
+     - On the crossings run the test pin read 58 mV under vb in bias-monitor mode at ss_cold and 60 mV at ss with low passives and -40 C, where both halves of the 4 um and 8 um bias gate were barely on and the meter drew 0.8 uA.
+     - minor
+     - The bias gate is 32 um and 64 um in eight fingers.
+     - The project row bias_monitor (at most 20 mV at every corner, 13.7 mV at ss_cold) and ``make crossings`` (14.5 mV at worst, ``doc/runs/crossings.txt``).
+   * - D4
+     - The first extraction of the core gave Rollett K of 0.01 to 0.69, because the extracted finger-by-finger devices and the wiring between the cascode's nets left M1's lightly bypassed gate nearly lossless near 5.3 GHz.
+     - blocker
+     - 400 ohm in series with the cascode bypass, carried by the sizing script together with the extracted wiring. The gain target is 14 dB.
+     - The k and delta rows on the extracted core (K of 1.44 at worst) and ``make crossings`` (1.44 at worst).
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - In detector mode, with the mux and the 5 pF test-pin load, a 10 dB tone step gave a corner of 10 to 25 MHz at the pin. The falling step was limited by the follower's tail current.
+     - major
+     - The tail is 30 times the reference (was 5), the follower and its coupling capacitor are a little smaller so that the drain's load is unchanged, and the bias resistors are split to keep the tail's headroom.
+     - The project row detector_corner (at least 20 MHz at every corner) on the detector_corner bench, which steps the tone up and down in one run (40 MHz at ss_hot on the extracted core), and ``make crossings`` (44 MHz at worst).
+   * - V2
+     - S21 peaked near 2.30 GHz and the S11 dip sat at 2.40 GHz at tt and 2.30 GHz at ss_hot.
+     - minor
+     - The sizing script's network now holds the supply bonds, decoupling and snubber, the detector's load, the ESD junctions at their bias and the extracted wiring. On the extracted macro at tt the S11 dip is at 2.42 GHz. With the tap matched the tank's loaded Q is about 1.4, so S21 is nearly flat and falls by about 0.35 dB across the band from its peak near 2.36 GHz.
+     - The s21 and s11 rows (12.7 dB and -13.6 dB at worst, ss_hot).
+   * - V3
+     - kagrel_detector had a port rf_out that nothing inside it used.
+     - minor
+     - The port is gone.
+     - Reading. The detector is not drawn, so no LVS holds it.
+   * - V4
+     - The sizing script's answer lay on the edges of its own search range (0.6 pF, 40 ohm, Lg of 0).
+     - major
+     - Cex runs from 0 to 1.82 pF, Lg from 0 to 5 nH and the intermediate resistance from 4.5 to 50 ohm, each bound with its physical reason in params.txt. The script prints bound_cex, bound_lg and bound_intermediate_resistance and warns on stderr. The real design lands on Lg = 0 and 50 ohm, which are physical bounds.
+     - The sizing tests test_optimum_inside_window and test_optimum_on_bounds_reported, on hand-made inputs.
+   * - V5
+     - Cex sat ahead of M0's gate resistance in the cell and behind it in the script, and the ngspice check copied the script.
+     - minor
+     - The gate resistance is in the fixture, and the script and its ngspice check both follow the fixture and the cell: trace, gate resistance, then the gate node with Rb, Cex and M0.
+     - The ngspice check, built from the fixture itself around a linear copy of the core.
+   * - V6
+     - The sizing decks used the kit's ss and ff sections with typical passives, named the PDK by an absolute path, and typed M0 and M1 again.
+     - minor
+     - The operating point is a bench of the models configuration, so every corner is the lock's and signoff supplies the models, and M0 and M1 are copied out of kagrel_lna by the Makefile.
+     - ``make sizing``, and test_corners_are_the_locks and test_op_deck_leaves_models_to_signoff.
+   * - V7
+     - The sparam bench printed Rollett K without abs(Delta), which was 0.99 at 0.1 GHz.
+     - minor
+     - The bench prints delta_max.
+     - The project row delta (at most 1, 0.991 at worst on the extracted core).
+   * - V8
+     - Comments that the project's own numbers contradicted.
+     - minor
+     - fT is now given as gm/(2 pi Cgg) of about 27 GHz, the cascode bypass as -j220 ohm in band, the merged diffusion as drawn, the detector's follower as the grounded-bulk follower it still is, with its corner against the pin's load, and the gate resistance as 1.72 ohm in the fixture. The bias cell's wire load, named for vb but placed on iref, went with the drawing, and kagrel_bias lost its unused vdd port.
+     - Reading.
+   * - V9
+     - ``make benches`` piped each bench through head, so a failing bench left make green.
+     - minor
+     - Each bench writes its whole output to build/benches and make stops on its status. The recorded sweeps write a failed corner into their record and fail.
+     - ``make benches`` on a copy whose sparam deck reads a missing vector stopped at that bench with status 2 (run by hand, not in CI).
+   * - V10
+     - doc/runs/g3_phase.txt rounded the phase to 0.01 degree, against a change of 0.03 to 0.05 degree.
+     - minor
+     - The bench prints the phase change between the levels in millidegrees, because ngspice's echo keeps six digits.
+     - ``doc/runs/g3_phase.txt`` (29.6 to 87.7 millidegrees).
