@@ -1,11 +1,11 @@
 # Kagrel
 
-Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.15.4 receiver. The input is an inductively degenerated cascode whose match is designed together with its pad, ESD diodes and gate bondwire. A MIM capacitor across M0's gate and source (Cex) lowers the gate Q, so the real input term gm·Ls/(Cgs+Cex) sits at an intermediate 40 ohm and the pad capacitance, the gate bond and an off-chip L-match bring it to 50 ohm. A squaring detector and a transmission-gate mux let a tester read the RF level, or the bias, at DC on one analog pin.
+Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.15.4 receiver. The input is an inductively degenerated cascode whose match is designed together with its pad, ESD diodes and gate bondwire. A MIM capacitor across M0's gate and source (Cex) lowers the gate Q, so most of the series inductance can sit off-chip at Q 30. The sizing script's lowest-noise input puts the real term gm·Ls/(Cgs+Cex) at 50 ohm, the top of the technique's range, and the pad capacitance, the gate bond and an off-chip L-match cancel the rest of the reactance. A 400 ohm resistor in series with the cascode's small gate bypass keeps the drawn core stable. A squaring detector and a transmission-gate mux let a tester read the RF level, or the bias, at DC on one analog pin.
 
 ```
  board               package              macro
  port1 --Cdc--+--Lm--+--gate bond--pad--+-- rf_in [esd_pad]
-              Cm                         | (trace, Lg = 0)
+              Cm                         | (trace and M0 gate resistance, Lg = 0)
              gnd        iref --[bias]--Rb+-- gate --[M0]--[M1]-- drain --+-- Ld, Rd -- vdd
                                | vb      Cex      |                       C1
                                |                 src                      +-- rf_out [esd_pad] --pad--bond--Cdc-- port2
@@ -18,35 +18,65 @@ Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), taken from `signoff run signoff/kagrel.toml` on 2026-12-23. Worst means the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
+The core (kagrel_lna, kagrel_bias, the ESD pads at rf_in and rf_out, and the supply clamp) is drawn in Magic and every row runs on its extraction, with capacitance only and the lumped coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are still schematics in these runs, and the ESD pad and clamp rows measure the schematic cells alone. signoff labels any run that holds a schematic part "on the schematic", so its table says so for every row.
+
+The figures are from `signoff run signoff/kagrel.toml` and `signoff run signoff/kagrel_core.toml` of 2026-12-24 (`make test`). Worst is the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst (corner) | Mismatch worst |
 |---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10 dB | 14.40 dB | 13.35 dB (ss_hot) | 14.17 dB |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 1.61 dB | 2.15 dB (ss_hot) | 1.64 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.9 dB | -14.8 dB (ss_hot) | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.74 | 1.48 (ff_cold) | |
-| Detector rise, -30 to -20 dBm | at least 20 mV | 145 mV | 114 mV (ss_hot) | 140 mV |
-| Supply power, worst mode | at most 15 mW | 8.83 mW | | |
-| Transient gain of the whole macro, -30 dBm | at least 10 dB | 14.57 dB | 13.55 dB (ss_hot) | |
-| ESD pad capacitance at 0.8 V | at least 90 fF | 121 fF | 104 fF (ff_cold) | |
+| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.80 dB | 12.70 dB (ss_hot) | 13.54 dB |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.04 dB | 2.63 dB (ss_hot) | 2.08 dB |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.1 dB | -13.6 dB (ss_hot) | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.54 | 1.44 (ff_hot) | |
+| abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.990 | 0.991 (ss_hot) | |
+| Detector rise, -30 to -20 dBm | at least 20 mV | 107 mV | 84.6 mV (ss_hot) | 101 mV |
+| Detector filter corner at the test pin (project row) | at least 20 MHz | 50.2 MHz | 39.5 MHz (ss_hot) | |
+| Supply power, worst mode | at most 15 mW | 9.19 mW | | |
+| Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.99 dB | 12.93 dB (ss_hot) | |
+| Bias monitor error at the test pin (project row) | at most 20 mV | 0.08 mV | 13.7 mV (ss_cold) | |
+| ESD pad capacitance at 0.8 V, schematic pad (project row) | at least 90 fF | 121 fF | 104 fF (ff_cold) | |
+| Supply clamp capacitance and leakage, schematic clamp | measured | 92.5 fF, 0.02 nA | 0.91 nA (ff_hot) | |
 | IIP3, model | at least -10 dBm | not built yet | | |
 | Model gain against transistors | within 1 dB | not built yet | | |
 
-The stretch rows (S11 of -12 dB and NF of 3.5 dB at every corner) are met on the schematic. The open items, with their reasons, are listed in `signoff/pending`.
+The stretch rows (S11 of -12 dB and NF of 3.5 dB at every corner) are met. The open items, with their reasons, are listed in `signoff/pending`: the Verilog-A model, the test-mode controller and their rows and faults, and the ESD junction fault, which no row aimed at S11 can see.
 
-The noise figure leaves out ESD substrate coupling, which extraction does not model. M0's gate resistance (1.72 ohm for 90 fingers of 3 um contacted at both ends) is in the schematic as a plain resistor, because the kit's models leave it out.
+Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/` and every row holds there (S21 12.98 dB, NF 2.61 dB, K 1.44, detector corner 43.9 MHz at worst over the crossings).
+
+## Drawn core
+
+`layout/kagrel_core.tcl` draws the core from the kit's Magic device generators with explicit placement and wires. M0 and M1 share their mid diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The ESD pads sit at the left (rf_in) and right (rf_out) edges, each PMOS in an n-well ring, and the clamp lies along the rails. The decoupling and snubber capacitors fill the lower part. `doc/notes/layout-core.md` has the arrangement and the generator traps.
+
+| Figure | Value |
+|---|---|
+| Size | 197.2 um by 199.1 um |
+| Area (bounding box) | 39,245 um2 |
+| DRC (KLayout deck and Magic's full rules) | no errors |
+| LVS | match |
+| Extracted wiring capacitance | 2,606 fF, of which 1,227 fF between vdd and vss |
+| core_s21, core alone in the fixture | 13.83 dB at tt, 12.73 dB at worst (ss_hot) |
+
+These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, which ends SIGNOFF PASS. The planted fault layout_dropped_contact, a missing via2 between M0's source and Cex's bottom plate, fails its LVS.
+
+![Layout of kagrel_core](doc/kagrel_core_layout.png)
+
+## Caveats
+
+- The noise figure leaves out ESD substrate coupling, which extraction does not model.
+- M0's gate resistance (1.72 ohm for 90 fingers of 3 um fed from both ends) is absent from the kit's models and from a capacitance-only extraction. It stands as a resistor in the package fixture ahead of the core's gate port, so it also carries Cex's current, which overstates its noise. `make gate-noise` puts its share of NF at 0.26 dB at tt on the schematic core. In the drawing each finger is contacted at one end and reaches the other end's contact through the poly bar that joins the fingers, which the 1.72 ohm does not count.
+- The sizing script centres the match with the extracted wiring but with M0 and M1 as single nf = 90 instances. The extraction splits them into fingers, which the kit's models give about 8% less gm, so the S11 dip sits at 2.42 GHz at tt. With the tap matched, the tank's loaded Q is about 1.4, so S21 is nearly flat and falls by about 0.35 dB across the band.
 
 ## Commands
 
 ```
-make          # sizing script, then every bench at tt with its figures
+make          # sizing script, layout, then every bench at tt with its figures
+make layout   # kagrel_core from layout/kagrel_core.tcl into build/layout
 make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make sweeps` reruns the two recorded sweeps (`doc/runs/`). `.ci/run` installs what it needs and calls `make test`.
+`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, mismatch and crossings), and `make layout-plot` redraws the layout picture. `.ci/run` installs what it needs and calls `make test`.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, tclsh and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, tclsh, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -55,7 +85,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `cells/` | one SPICE subcircuit a block, and the two levels `kagrel_core` and `kagrel_top` |
 | `package/` | the bench fixture: board match, bonds, spirals, supply, bench current and test-pin load |
 | `benches/` | plain ngspice testbenches, and the recorded sweeps in `benches/sweeps/` |
-| `sizing/` | the Tcl sizing script, its inputs and the operating-point decks it reads |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `sizing/` | the Tcl sizing script, its inputs and the operating-point deck it reads |
+| `layout/` | the Magic script that draws kagrel_core, and the script that draws its picture |
+| `signoff/` | the two configurations, their locked limits, the pending list, and the crossing corners in `signoff/crossings/` |
 | `tests/` | pytest for the sizing script, its cases and the planted faults |
-| `doc/` | the design review table, design notes and recorded sweep results |
+| `doc/` | the design review table, design notes, recorded runs and the layout picture |

@@ -50,4 +50,4 @@ Two effects add up:
 - Magic extracts M0, M1 and the ESD devices finger by finger, and the kit's models give a single 3 um finger a different device than a 270 um instance with nf = 90. A copy of the schematic deck with only M0 and M1 split into 90 fingers already loses much of the schematic's K.
 - The extracted wiring adds about 30 fF from drain to mid and 30 fF from src to mid, mostly the side-by-side strips of the fingers themselves. The generator's m1 is drawn only on the half of each strip that its strap via uses, which halved both from 57 fF.
 
-The layout cannot recover this margin. The cascode gate network and the tank have to give K a margin against the finger-by-finger devices before the models configuration takes the extracted core.
+The layout cannot recover this margin. The cascode gate network and the tank have to give K a margin against the finger-by-finger devices before the models configuration takes the extracted core. The damped cascode bypass in the note on Rollett K of the extracted core does that.

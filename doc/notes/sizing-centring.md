@@ -57,4 +57,4 @@ The same decks with kagrel_lna's estimated wire loads put back, which is the net
 - S21 cannot peak at 2.44 GHz with this tank. With the output matched, the drain's loaded Q is about 1.4 (the coil at Q 8, the cascode's 1.15 mS and the matched load), so the tank is nearly flat across the band. The inductively degenerated input falls as 1/f, and S21 falls by about 0.2 dB from 2.40 to 2.48 GHz at tt. The script prints both band edges.
 - The script evaluates the corners at three frequencies only. With the wire loads in place it prints 13.98 dB and -19.6 dB for the lowest S21 and highest S11 in band at ss_hot, where the bench gives 13.94 dB and -18.96 dB, and 15.75 dB and -20.6 dB at ff_cold against 15.70 dB and -21.06 dB.
 - The fixture's bond losses are series resistors at DC too, so M0's source sits 1.1 mV above ground and M0 draws 4.71 mA on the bench, against 4.79 mA in the operating-point deck.
-- When the extraction replaces the wire-load estimates in params.txt, the script must be rerun and the values retyped.
+- The extraction has since replaced the wire-load estimates in params.txt with the wiring between the cell's nets, and the values were retyped (see the note on Rollett K of the extracted core). On the extracted macro at tt the S11 dip sits at 2.42 GHz and S21 peaks near 2.36 GHz, from a 2.5 MHz sweep of a copy of the sparam deck that signoff wrote.
