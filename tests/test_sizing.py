@@ -180,12 +180,15 @@ def bound_warnings(stderr):
     return [line for line in stderr.splitlines() if "search bound" in line]
 
 
-def test_optimum_inside_window():
-    params_path = CASES / "sizing_bounds_inside.txt"
+def run_bounds_case(name):
+    params_path = CASES / name
     done = run_script(params_path, tt=BOUNDS_OP)
     assert done.returncode == 0, done.stderr
-    found = read_values(done.stdout)
-    params = read_values(params_path.read_text())
+    return done, read_values(done.stdout), read_values(params_path.read_text())
+
+
+def test_optimum_inside_window():
+    done, found, params = run_bounds_case("sizing_bounds_inside.txt")
     for name in ("cex", "lg", "intermediate_resistance"):
         assert found[f"bound_{name}"] == "none", name
     # a grid step or more from every bound
@@ -196,11 +199,7 @@ def test_optimum_inside_window():
 
 
 def test_optimum_on_bounds_reported():
-    params_path = CASES / "sizing_bounds_edge.txt"
-    done = run_script(params_path, tt=BOUNDS_OP)
-    assert done.returncode == 0, done.stderr
-    found = read_values(done.stdout)
-    params = read_values(params_path.read_text())
+    done, found, params = run_bounds_case("sizing_bounds_edge.txt")
     assert found["bound_lg"] == "low" and found["lg"] == 0
     assert found["bound_intermediate_resistance"] == "high"
     assert found["intermediate_resistance"] == pytest.approx(params["intermediate_max"], rel=1e-9)
