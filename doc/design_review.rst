@@ -128,7 +128,7 @@ Findings of the review of the first landing
      - In detector mode, with the mux and the 5 pF test-pin load, a 10 dB tone step gave a corner of 10 to 25 MHz at the pin. The falling step was limited by the follower's tail current.
      - major
      - The tail is 30 times the reference (was 5), the follower and its coupling capacitor are a little smaller so that the drain's load is unchanged, and the bias resistors are split to keep the tail's headroom.
-     - The project row detector_corner (at least 20 MHz at every corner) on the detector_corner bench, which steps the tone up and down in one run (40 MHz at ss_hot on the extracted core), and ``make crossings`` (44 MHz at worst).
+     - The project row detector_corner (at least 20 MHz at every corner) on the detector_corner bench, which steps the tone up and down in one run (39.5 MHz at ss_hot on the extracted core), and ``make crossings`` (43.9 MHz at worst).
    * - V2
      - S21 peaked near 2.30 GHz and the S11 dip sat at 2.40 GHz at tt and 2.30 GHz at ss_hot.
      - minor

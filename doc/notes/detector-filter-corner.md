@@ -28,18 +28,18 @@ Every figure is on the extracted core with the schematic detector and mux, from 
 
 | Corner | Rising | Falling | Corner | Rise, -30 to -20 dBm | Worst mismatch sample |
 |---|---|---|---|---|---|
-| tt | 6.97 ns | 6.49 ns | 50.2 MHz | RISE_TT | MM_TT |
-| ss_hot | 8.86 ns | 8.60 ns | 39.5 MHz | RISE_SS_HOT | MM_SS_HOT |
-| ss_cold | 7.66 ns | 7.56 ns | 45.7 MHz | RISE_SS_COLD | MM_SS_COLD |
-| ff_cold | 5.11 ns | 4.78 ns | 68.5 MHz | RISE_FF_COLD | MM_FF_COLD |
-| ff_hot | 6.45 ns | 5.63 ns | 54.3 MHz | RISE_FF_HOT | MM_FF_HOT |
+| tt | 6.97 ns | 6.49 ns | 50.2 MHz | 107.1 mV | 101.4 mV |
+| ss_hot | 8.86 ns | 8.60 ns | 39.5 MHz | 84.6 mV | 80.0 mV |
+| ss_cold | 7.66 ns | 7.56 ns | 45.7 MHz | 104.1 mV | 97.9 mV |
+| ff_cold | 5.11 ns | 4.78 ns | 68.5 MHz | 145.5 mV | 140.0 mV |
+| ff_hot | 6.45 ns | 5.63 ns | 54.3 MHz | 110.6 mV | 105.6 mV |
 | ff_hot_low_supply | 7.68 ns | 7.09 ns | 45.6 MHz | 102.0 mV | |
 | ss_low_rc_cold | 6.93 ns | 6.24 ns | 50.5 MHz | 108.2 mV | |
 | ss_low_rc_hot | 7.97 ns | 7.12 ns | 43.9 MHz | 88.6 mV | |
 | ff_high_rc_cold | 5.52 ns | 5.77 ns | 60.6 MHz | 138.1 mV | |
 | ff_high_rc_hot | 6.98 ns | 6.83 ns | 50.2 MHz | 104.6 mV | |
 
-The rise at ss_hot fell from 105.6 mV on the previous cell to RISE_SS_HOT, which is the price of the larger tail. The rising step is now the slower one everywhere except ff_high_rc_cold.
+The rise at ss_hot fell from 105.6 mV on the previous cell to 84.6 mV (and from 134.8 to 107.1 mV at tt), which is the price of the larger tail. The rising step is now the slower one everywhere except ff_high_rc_cold.
 
 S21, S11 and Rollett K (`signoff sim signoff/kagrel.toml sparam --corner tt,ff_cold --samples 0 -j 2`) moved by no more than 0.04 dB and 0.0002:
 

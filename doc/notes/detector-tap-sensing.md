@@ -10,4 +10,4 @@ The gate-source swing was 93% of the tap amplitude, so coupling was not the loss
 
 ## Fix
 
-The follower now senses the drain, which swings two to three times the tap. The coupling capacitor is 200 fF against about 20 fF of gate load, so the drain sees 24 fF with the detector off and 28 fF with it on at 2.44 GHz, wire estimate included. The same follower then gives 65 mV at ss_hot with a drain-to-tap ratio of 2, and 40 mV with a ratio of 1.5. rf_out stays a port of the cell but is left open inside it.
+The follower now senses the drain, which swings two to three times the tap. The coupling capacitor is 200 fF against about 20 fF of gate load, so the drain sees 24 fF with the detector off and 28 fF with it on at 2.44 GHz, wire estimate included. The same follower then gives 65 mV at ss_hot with a drain-to-tap ratio of 2, and 40 mV with a ratio of 1.5. rf_out stayed a port of the cell, open inside it, until the review of the first landing had it removed.
