@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-TT_BENCHES := sparam noise detector detector_corner power function esd
+TT_BENCHES := sparam noise detector detector_corner power function testmode esd
 
 # SIZING
 SIZING_CORNERS := tt ss_hot ff_cold
@@ -9,7 +9,7 @@ SIZING_OPS := $(SIZING_CORNERS:%=build/sizing/m0_op_%.txt)
 
 .PHONY: all sizing benches test
 
-all: sizing layout benches
+all: sizing layout rtl benches
 
 # M0 and M1 come out of the cell, and signoff supplies the locked corner's models
 build/sizing/kagrel_lna_devices.spice: cells/kagrel_lna.spice sizing/cell_devices.awk
@@ -22,7 +22,7 @@ build/sizing/m0_op_%.txt: sizing/m0_op.sp signoff/kagrel.limits.toml build/sizin
 	$(SIGNOFF) sim signoff/kagrel.toml m0_op --corner $* --schematic --samples 0 --out build/sizing/run_$* > build/sizing/m0_op_$*.log
 	cp build/sizing/run_$*/spec/m0_op/$*/m0_op.txt $@
 
-build/sizing/kagrel_sizing.txt: sizing/kagrel_sizing.tcl sizing/params.txt $(SIZING_OPS)
+build/sizing/kagrel_sizing.txt: sizing/kagrel_sizing.tcl sizing/nodal.tcl sizing/params.txt $(SIZING_OPS)
 	tclsh sizing/kagrel_sizing.tcl sizing/params.txt $(foreach c,$(SIZING_CORNERS),$(c)=build/sizing/m0_op_$(c).txt) > $@.tmp
 	mv $@.tmp $@
 
@@ -32,12 +32,23 @@ sizing: build/sizing/kagrel_sizing.txt
 # TYPICAL-CORNER BENCHES
 # Each bench's whole output goes to build/benches first, because a pipe into head
 # would hide a failed run behind head's own status.
-benches:
+benches: rtl
 	mkdir -p build/benches
 	set -e; for bench in $(TT_BENCHES); do \
 	  $(SIGNOFF) sim signoff/kagrel.toml $$bench --corner tt > build/benches/$$bench.txt; \
 	  head -n 1 build/benches/$$bench.txt; \
 	done
+
+# CONTROLLER
+# the register logic as Icarus runs it in d_cosim, where the kit's buffers are transistors
+RTL_COSIM := build/rtl/kagrel_testctl_logic.vvp
+.PHONY: rtl
+
+rtl: $(RTL_COSIM)
+
+$(RTL_COSIM): rtl/kagrel_testctl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s kagrel_testctl_logic -o $@ $<
 
 # LAYOUT
 MAGIC ?= magic
@@ -59,7 +70,7 @@ doc/kagrel_core_layout.png: build/layout/kagrel_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # CI
-test: sizing layout
+test: sizing layout rtl
 	$(PYTHON) -m pytest tests
 	set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -1,5 +1,5 @@
-* Kagrel transient gain, whole macro on a -30 dBm 2.44 GHz tone, normal mode
-.include benches/kagrel_macro.inc
+* Kagrel transient gain, whole macro on a -30 dBm 2.44 GHz tone, normal mode after the controller's reset
+.include benches/kagrel_controller.inc
 
 * SUPPLY AND PORTS
 * 20 mV of source emf in 50 ohm is -30 dBm available
@@ -8,9 +8,10 @@ Vsig sig 0 dc 0 sin(0 0.02 2.44e9)
 Rsource sig port1 50
 Rload port2 0 50
 
-* MODE SELECTS
-* normal mode: every select low
-.param bias_level=0 det_level=0
+* TESTER PATTERN
+* reset only, so the controller holds normal mode
+.model tester_pattern d_source(input_file="$ROOT/tests/cases/function_tester.txt")
+Apattern [pattern_data pattern_load pattern_reset] tester_pattern
 
 .control
 set num_threads=1
