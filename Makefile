@@ -50,6 +50,14 @@ $(RTL_COSIM): rtl/kagrel_testctl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s kagrel_testctl_logic -o $@ $<
 
+# the Icarus bench and reset test, and the stock OpenROAD flow, as signoff runs them
+.PHONY: logic flow
+logic:
+	bash benches/logic/run_logic.sh
+
+flow:
+	bash flow/run_flow.sh
+
 # LAYOUT
 MAGIC ?= magic
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

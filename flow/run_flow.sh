@@ -1,0 +1,66 @@
+#!/bin/bash
+set -euo pipefail
+
+work=$(pwd)/build/flow
+logs=$work/logs/sky130hd/kagrel_testctl/base
+results=$work/results/sky130hd/kagrel_testctl/base
+
+rm -rf "$work"
+mkdir -p "$work"
+
+# FLOW
+export WORK_HOME=$work
+export NUM_CORES=${NUM_CORES:-2}
+start=$(date +%s)
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/kagrel_testctl/config.mk > "$work/flow.log" 2>&1; then
+    tail -n 40 "$work/flow.log" >&2
+    echo "flow failed, log in $work/flow.log" >&2
+    exit 1
+fi
+echo "flow took $(( $(date +%s) - start )) s"
+
+# SANITY
+for corner in slow fast; do
+    if ! grep -q "^read_liberty -corner $corner " "$logs/6_report.log"; then
+        echo "final report did not load the $corner corner" >&2
+        exit 1
+    fi
+done
+for driver in bias_driver detector_driver enable_driver; do
+    if ! grep -q "sky130_fd_sc_hd__buf_2 $driver " "$results/6_final.v"; then
+        echo "select driver $driver is not a buf_2 in the final netlist" >&2
+        exit 1
+    fi
+done
+
+# FIGURES
+# Detailed routing's DRC count, and the final report's worst slack over both corners.
+python3 - "$logs/5_2_route.json" "$logs/6_report.json" <<'EOF'
+import json
+import math
+import sys
+
+route_file, final_file = sys.argv[1:3]
+figures = [
+    ("route_violations", route_file, "detailedroute__route__drc_errors"),
+    ("setup_slack_ns", final_file, "finish__timing__setup__ws"),
+    ("hold_slack_ns", final_file, "finish__timing__hold__ws"),
+]
+lines = []
+for name, path, key in figures:
+    with open(path) as report:
+        metrics = json.load(report)
+    value = metrics.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        sys.exit(f"{key} in {path} is missing or not a number: {value!r}")
+    # OpenSTA reports its infinite slack, 1e30, where no path is timed
+    if abs(value) >= 1e20:
+        sys.exit(f"{key} in {path} is {value!r}, so nothing was timed")
+    if name == "route_violations":
+        if value != int(value) or value < 0:
+            sys.exit(f"{key} in {path} is not a count: {value!r}")
+        lines.append(f"{name} = {int(value)}")
+    else:
+        lines.append(f"{name} = {value:.3f}")
+print("\n".join(lines))
+EOF
