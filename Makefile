@@ -9,7 +9,7 @@ SIZING_OPS := $(SIZING_CORNERS:%=build/sizing/m0_op_%.txt)
 
 .PHONY: all sizing benches test
 
-all: sizing layout rtl benches
+all: sizing layout rtl model benches
 
 # M0 and M1 come out of the cell, and signoff supplies the locked corner's models
 build/sizing/kagrel_lna_devices.spice: cells/kagrel_lna.spice sizing/cell_devices.awk
@@ -58,6 +58,17 @@ logic:
 flow:
 	bash flow/run_flow.sh
 
+# MODEL
+# the model bench compiles its own copy at every corner; this one is for other simulations
+OPENVAF ?= openvaf
+.PHONY: model
+
+model: build/model/kagrel_lna.osdi
+
+build/model/kagrel_lna.osdi: model/kagrel_lna.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
 # LAYOUT
 MAGIC ?= magic
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -78,7 +89,7 @@ doc/kagrel_core_layout.png: build/layout/kagrel_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # CI
-test: sizing layout rtl
+test: sizing layout rtl model
 	$(PYTHON) -m pytest tests
 	set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -137,3 +148,48 @@ crossings:
 	    > build/runs/crossings_$$bench.txt || { status=1; echo "$$bench: FAILED" >> doc/runs/crossings.txt; }; \
 	  grep -v '^Not a sign-off' build/runs/crossings_$$bench.txt >> doc/runs/crossings.txt; \
 	done; cat doc/runs/crossings.txt; exit $$status
+
+# DATASHEET CURVES
+# Each corner's figures are read from its run log, because signoff sim prints only the
+# first 30 figures of a bench. Corners run CURVES_JOBS at a time.
+CURVES_CONFIG ?= signoff/kagrel.toml
+CURVES_BUILD ?= build/curves
+CURVES_JOBS ?= 3
+CURVE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+.PHONY: curves curves-sparam curves-noise curves-detector plots
+
+# the three run one after another, and a failed one stops neither of the others
+curves:
+	status=0; for part in sparam noise detector; do $(MAKE) --no-print-directory curves-$$part || status=1; done; exit $$status
+
+# curve BENCH CORNERS NOTE: one line of figures for each corner in doc/runs/BENCH.txt
+define curve
+	mkdir -p doc/runs $(CURVES_BUILD)
+	rm -rf $(CURVES_BUILD)/$(1)_*
+	printf '%s\n' $(2) | xargs -n 1 -P $(CURVES_JOBS) sh -c \
+	  '$(SIGNOFF) sim $(CURVES_CONFIG) $(1) --corner $$1 --out $(CURVES_BUILD)/$(1)_$$1 > $(CURVES_BUILD)/$(1)_$$1.txt 2>&1 \
+	   || touch $(CURVES_BUILD)/$(1)_$$1.failed' run
+	{ echo "# written by make $@: signoff sim $(CURVES_CONFIG) $(1) --corner C, C in $(2), figures from each run's log"; \
+	  echo "# $(3)"; } > doc/runs/$(1).txt
+	status=0; for corner in $(2); do \
+	  log=$(CURVES_BUILD)/$(1)_$$corner/spec/$(1)/$$corner/run.log; \
+	  if [ ! -e $(CURVES_BUILD)/$(1)_$$corner.failed ] && \
+	     figures=$$(awk 'NF == 3 && $$2 == "=" { line = line sep $$1 "=" $$3; sep = ", " } END { if (line == "") exit 1; print line }' $$log); then \
+	    echo "$(1) $$corner: $$figures" >> doc/runs/$(1).txt; \
+	  else \
+	    echo "$(1) $$corner: FAILED, $$(head -n 1 $(CURVES_BUILD)/$(1)_$$corner.txt)" >> doc/runs/$(1).txt; status=1; \
+	  fi; \
+	done; cut -c 1-150 doc/runs/$(1).txt; exit $$status
+endef
+
+curves-sparam:
+	$(call curve,curves_sparam,$(CURVE_CORNERS),s21_db_F and s11_db_F are in dB at F MHz)
+
+curves-noise:
+	$(call curve,curves_noise,$(CURVE_CORNERS),nf_db_F is the noise figure in dB at F MHz)
+
+curves-detector:
+	$(call curve,curves_detector,$(CURVE_CORNERS),test_pin_mv_mP is the settled test-pin level in mV at an available input of -P dBm and settle_mv_mP its change over the last 10 ns)
+
+plots:
+	$(PYTHON) doc/plot_curves.py doc/runs doc
