@@ -193,3 +193,26 @@ curves-detector:
 
 plots:
 	$(PYTHON) doc/plot_curves.py doc/runs doc
+
+# DATASHEET FIGURES
+# every row's bench at the five locked corners without mismatch, for the datasheet's tables
+CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd model logic flow
+.PHONY: characteristics
+
+characteristics:
+	mkdir -p doc/runs build/runs
+	rm -rf build/runs/characteristics
+	status=0; $(SIGNOFF) sim signoff/kagrel.toml $(CHARACTERISTIC_BENCHES) --samples 0 -j $(JOBS) \
+	  --out build/runs/characteristics > build/runs/characteristics.txt || status=1; \
+	{ echo "# written by make characteristics: signoff sim signoff/kagrel.toml $(CHARACTERISTIC_BENCHES) --samples 0"; \
+	  if [ $$status -ne 0 ]; then echo "# FAILED: $$(grep -m 1 -i 'fail\|error' build/runs/characteristics.txt)"; fi; \
+	  cat build/runs/characteristics/spec/values.csv; } > doc/runs/characteristics.csv; \
+	echo "# written by make characteristics: the model bench's fitted figures at each corner, from its own log" \
+	  > doc/runs/characteristics_model.txt; \
+	for corner in $(CURVE_CORNERS); do \
+	  log=build/runs/characteristics/spec/model/$$corner/command.log; \
+	  if figures=$$(awk 'NF == 3 && $$2 == "=" { line = line sep $$1 "=" $$3; sep = ", " } END { if (line == "") exit 1; print line }' $$log); then \
+	    echo "model $$corner: $$figures" >> doc/runs/characteristics_model.txt; \
+	  else echo "model $$corner: FAILED, no figures in $$log" >> doc/runs/characteristics_model.txt; status=1; fi; \
+	done; \
+	cat doc/runs/characteristics.csv doc/runs/characteristics_model.txt; exit $$status

@@ -34,12 +34,12 @@ Findings of the first review
      - A tap matched to 50 ohm gives 20 to 25 dB, so it cannot set the gain, and the drain can swing only about 0.75 V at 1.62 V.
      - major
      - The tap stays matched, and the gain is set by Cex and by Rd (617 ohm) across the tank. The tap is held at vdd/2 behind the board DC block.
-     - The s21 row at ss_cold (13.4 dB on the extracted core). ``make compression`` at ss_cold on the schematic core: the gain falls by 1 dB between -12.5 and -10 dBm available input (``doc/runs/compression_ss_cold.txt``). The iip3 row comes with the model.
+     - The s21 row at ss_cold (13.4 dB on the extracted core). ``make compression`` at ss_cold on the schematic core: the gain falls by 1 dB between -12.5 and -10 dBm available input (``doc/runs/compression_ss_cold.txt``). The iip3 row on the model fitted to the extracted core (-1.14 dBm at worst, ss_cold).
    * - R5
      - A3 fitted with a point at -15 dBm lies above P1dB, and a part of -12 dBm IIP3 reads -9.8 dBm.
      - major
      - Fit at -35 and -25 dBm and check at -30 dBm.
-     - Not built yet. The model, its fit bench and the fit's test on a tanh-shaped part of known IIP3 come with the model.
+     - The model bench fits at -35 and -25 dBm and fails when the fit misses the transistors at -30 dBm by more than 0.3 of the third-order term there (0.02 to 0.24 over the corners). test_model.py fits a tanh-shaped part of -6 dBm IIP3 at the same levels and holds the fit to within 0.2 dB, and fits a part of -12 dBm IIP3 with its upper point at -15 dBm, where the IIP3 reads more than 1.5 dB high and the -30 dBm check fails.
    * - R6
      - A square-law rise scales with output power, and a detector sized for 40 mV at tt gives 10 to 18 mV at ss_hot.
      - major
@@ -66,13 +66,13 @@ Cases of the second review
    * - S1
      - Real a1 and a3 fitted to output amplitudes see only the part of the third-order gain in phase with the fundamental. A G3 at 75 degrees from G1 reads 6 dB too well.
      - major
-     - The model fit must take the amplitude and phase of each single-tone run, solve the complex G3 and give a3 from its magnitude, and check the complex fit at -30 dBm. The rule is in the iip3 row's pending reason.
-     - ``make g3-phase`` at tt, ss_cold and ff_hot on the schematic core: G3 lies 158 to 172 degrees from G1, so an in-phase fit would err by under 0.4 dB on this design (worked from ``doc/runs/g3_phase.txt``). The model itself is not built yet.
+     - The model fit takes the amplitude and phase of each single-tone run, solves the complex G3 and gives a3 from its magnitude, and checks the complex fit at -30 dBm.
+     - The model bench at every corner, which prints G3's angle from G1: 159 to 178 degrees on the extracted core (``make characteristics``). test_model.py holds the complex fit to a G3 at 75, 100 and 165 degrees from G1, where a fit to amplitudes alone would err. ``make g3-phase`` on the schematic core agrees (158 to 172 degrees).
    * - S2
      - Bit order and the load edge of the serial word are open, so a tester sending MSB first can load 0101 for the detector word.
      - major
      - MSB first, shifted in at bit 0 on four rising test_clk edges with test_load low. A fifth edge with test_load high loads the held word and does not shift.
-     - Not built yet. The rule is in the logic_bench row's pending reason, and the controller's bench must use literal bit sequences for every mode.
+     - The logic_bench row: the controller's Icarus bench sends literal bit sequences for every mode, a bad key, a reset in mid-word and a load without a reset (0 failed checks). The testmode row loads each mode through the tester's edges at every corner (0 errors). The controller_resets_to_detector fault fails logic_bench.
    * - S3
      - The noise figure left out M0's gate resistance, which the specification does not exempt.
      - minor
@@ -111,6 +111,11 @@ Findings from the design work
      - blocker
      - 400 ohm in series with the cascode bypass, carried by the sizing script together with the extracted wiring. The gain target is 14 dB.
      - The k and delta rows on the extracted core (K of 1.44 at worst) and ``make crossings`` (1.44 at worst).
+   * - D5
+     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current but moves the model's IIP3 only from -1.14 to -3.57 dBm at worst, because the third-order term falls with the gain. The iip3 row cannot see it.
+     - minor
+     - It stays as a listed miss. A second mirror fault, a decade slip in the ratio (twenty reference fingers), takes M0 to 0.47 to 0.77 mA and the IIP3 to -10.2 to -14.1 dBm.
+     - The mirror_dummies_strapped fault (listed miss) and the mirror_ratio_decade fault on the iip3 row, both with the layout rebuilt. ``doc/notes/model-mirror-fault.md`` has the figures of both.
 
 Findings of the review of the first landing
 -------------------------------------------

@@ -1,6 +1,8 @@
 #!/bin/bash
 set -euo pipefail
 
+: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+
 work=$(pwd)/build/flow
 logs=$work/logs/sky130hd/kagrel_testctl/base
 results=$work/results/sky130hd/kagrel_testctl/base

@@ -16,9 +16,42 @@ Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.
                     tester --pad-- test_pin [esd_pad]
 ```
 
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| rf_in | RF input | amplifier input at the pad, with ESD diodes, behind the board match and gate bond |
+| gate | internal | M0's gate, joined to rf_in by the on-chip trace |
+| src | RF | M0's source, to two bonds of its own to the package ground |
+| drain | RF | cascode drain, fed from vdd through the drain spiral Ld |
+| rf_out | RF output | tap output, 50 ohm, held at vdd/2 behind a DC block |
+| iref | bias input | 100 uA sourced into the pin |
+| test_pin | analog output | test-mode readout at DC, pulled to vss in normal mode |
+| test_clk | digital input | serial clock, rising edge |
+| test_data | digital input | serial data, MSB first |
+| test_load | digital input | loads the held word at a rising test_clk |
+| test_rst_n | digital input | asynchronous reset to normal mode, active low |
+| vdd, vss | supply | 1.62 to 1.98 V, two bonds each |
+
+The test mode is a 4-bit word sent MSB first on four rising test_clk edges with test_load low, then loaded by one rising edge with test_load high. The words are 1000 (normal, test pin at vss), 1001 (bias monitor, vb on the test pin) and 1010 (detector, det_out on the test pin). Code 11, a word without the key 10, and test_rst_n all give normal mode.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V (1.8 V typical) |
+| Temperature | -40 to 85 C |
+| Band | 2.40 to 2.48 GHz |
+| Bias current into iref | 100 uA |
+| RF source and load | 50 ohm, through the external match and DC blocks |
+| test_clk period | 20 ns or longer |
+| Tester load on test_pin | 5 pF in parallel with 1 Mohm |
+
+The external parts and the electrical characteristics over the five corners are in `doc/datasheet.md`.
+
 ## Results
 
-The core (kagrel_lna, kagrel_bias, the ESD pads at rf_in and rf_out, and the supply clamp) is drawn in Magic and every row runs on its extraction, with capacitance only and the lumped coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are still schematics in these runs, and the ESD pad and clamp rows measure the schematic cells alone. signoff labels any run that holds a schematic part "on the schematic", so its table says so for every row.
+The core (kagrel_lna, kagrel_bias, the ESD pads at rf_in and rf_out, and the supply clamp) is drawn in Magic and every transistor row runs on its extraction, with capacitance only and the lumped coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are still schematics in these runs, and the ESD pad and clamp rows measure the schematic cells alone. signoff labels any run that holds a schematic part "on the schematic", so its table says so for every row. The IIP3 row comes from the Verilog-A model, fitted at each corner to transistor runs of the whole macro. The controller's RTL runs in ngspice through d_cosim in the testmode and function benches.
 
 The figures are from `signoff run signoff/kagrel.toml` and `signoff run signoff/kagrel_core.toml` of 2026-12-24 (`make test`). Worst is the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
 
@@ -36,10 +69,15 @@ The figures are from `signoff run signoff/kagrel.toml` and `signoff run signoff/
 | Bias monitor error at the test pin (project row) | at most 20 mV | 0.08 mV | 13.7 mV (ss_cold) | |
 | ESD pad capacitance at 0.8 V, schematic pad (project row) | at least 90 fF | 121 fF | 104 fF (ff_cold) | |
 | Supply clamp capacitance and leakage, schematic clamp | measured | 92.5 fF, 0.02 nA | 0.91 nA (ff_hot) | |
-| IIP3, model | at least -10 dBm | not built yet | | |
-| Model gain against transistors | within 1 dB | not built yet | | |
+| IIP3, model from 2.439 and 2.441 GHz tones | at least -10 dBm | -0.33 dBm | -1.14 dBm (ss_cold) | |
+| Model gain against transistors at 2.44 GHz | within 1 dB | 0.005 dB | 0.021 dB (ff_cold) | |
+| Test-pin readings against the loaded mode | no errors | 0 | 0 | |
+| Controller bench, failed checks | none | 0 | | |
+| Controller reset test, unknown outputs | none | 0 | | |
+| Controller flow, routing violations | none | 0 | | |
+| Controller flow, setup and hold slack | at least 0 ns | 4.811 ns, 0.305 ns | | |
 
-The stretch rows (S11 of -12 dB and NF of 3.5 dB at every corner) are met. The open items, with their reasons, are listed in `signoff/pending`: the Verilog-A model, the test-mode controller and their rows and faults, and the ESD junction fault, which no row aimed at S11 can see.
+The stretch rows (S11 of -12 dB and NF of 3.5 dB at every corner) are met. The controller's rows run once, in Icarus and in the OpenROAD flow, and the flow times its own slow and fast corners. The open items, with their reasons, are listed in `signoff/pending`. They are two planted faults that their rows cannot see: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which moves the model's IIP3 by 2.4 dB but not below the limit. A decade slip in the same mirror ratio is caught by the iip3 row.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/` and every row holds there (S21 12.98 dB, NF 2.61 dB, K 1.44, detector corner 43.9 MHz at worst over the crossings).
 
@@ -69,14 +107,18 @@ These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, w
 ## Commands
 
 ```
-make          # sizing script, layout, then every bench at tt with its figures
+make          # sizing script, layout, controller, model, then every bench at tt with its figures
 make layout   # kagrel_core from layout/kagrel_core.tcl into build/layout
+make rtl      # the controller's register logic for d_cosim, into build/rtl
+make model    # the Verilog-A model compiled by OpenVAF into build/model
+make logic    # the controller's self-checking bench and reset test in Icarus
+make flow     # the controller through the stock OpenROAD flow for sky130hd
 make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, mismatch and crossings), and `make layout-plot` redraws the layout picture. `.ci/run` installs what it needs and calls `make test`.
+`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, mismatch and crossings), and `make layout-plot` redraws the layout picture. The datasheet's records come from `make characteristics` (every row's bench at the five corners) and `make curves` (the swept S-parameters, noise figure and detector level), and `make plots` draws its curves from them. `.ci/run` installs what it needs and calls `make test`.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, tclsh, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, tclsh, Magic, netgen, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. `make plots` also needs matplotlib, which CI does not use. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -84,9 +126,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the two levels `kagrel_core` and `kagrel_top` |
 | `package/` | the bench fixture: board match, bonds, spirals, supply, bench current and test-pin load |
-| `benches/` | plain ngspice testbenches, and the recorded sweeps in `benches/sweeps/` |
-| `sizing/` | the Tcl sizing script, its inputs and the operating-point deck it reads |
+| `benches/` | plain ngspice testbenches, the controller's Icarus benches in `benches/logic/`, and the recorded sweeps in `benches/sweeps/` |
+| `rtl/` | the test-mode controller in SystemVerilog |
+| `flow/` | the script and design configuration for the stock OpenROAD flow |
+| `model/` | the Verilog-A model, and the Tcl bench that fits it, with its spectrum reading and fit |
+| `sizing/` | the Tcl sizing script, its nodal solver, its inputs and the operating-point deck it reads |
 | `layout/` | the Magic script that draws kagrel_core, and the script that draws its picture |
 | `signoff/` | the two configurations, their locked limits, the pending list, and the crossing corners in `signoff/crossings/` |
-| `tests/` | pytest for the sizing script, its cases and the planted faults |
-| `doc/` | the design review table, design notes, recorded runs and the layout picture |
+| `tests/` | pytest for the sizing script and the model's fit and spectrum reading, their cases, and the planted faults |
+| `doc/` | the datasheet, the design review table, design notes, recorded runs, the curves and the layout picture |

@@ -1,0 +1,189 @@
+# Kagrel 2.44 GHz low-noise amplifier
+
+Kagrel is the receive-side low-noise amplifier of our BLE and 802.15.4 transceiver, a hard macro on SKY130. It covers the 2.40 to 2.48 GHz ISM band with 12.7 dB of gain or more and a noise figure of 2.63 dB or less at every corner, with the pad, ESD and bondwires in place, from a 1.62 to 1.98 V supply.
+
+The input stage is an inductively degenerated cascode designed together with its pad. The real input term gm·Ls/(Cgs+Cex) sits at 50 ohm, and the pad and ESD capacitance, the gate bondwire and a board L-match cancel the rest of the reactance. A MIM capacitor across M0's gate and source (Cex) lowers the gate Q, so the series inductance can sit off-chip at Q 30 and no gate spiral is needed. The drain tank has a capacitive tap that matches the output to 50 ohm. M0 is biased by a resistor-isolated mirror from a 100 uA bench current.
+
+Our tester has no receive-side RF probes, so the macro carries a test mode that is read at DC. A squaring detector at the drain and a transmission-gate mux put either the detector's output or the bias node on one analog test pin. A small serial controller selects the mode and resets to normal operation. The RF path works in every mode.
+
+## Block diagram
+
+```
+ board                package                  macro
+ port1 --Cdc--+--Lm--+--gate bond--pad--+-- rf_in [ESD pad]
+              Cm                         | on-chip trace, no gate spiral
+             gnd                         +-- gate --[M0]--[M1]-- drain --+-- Ld -- vdd
+                      iref --[bias]--Rb--+     Cex    |                   C1
+                               | vb             src   |                   +-- rf_out [ESD pad] --bond--Cdc-- port2
+                               |        2 source bonds to package ground  C2   (tap held at vdd/2)
+                               |                                          vss
+                               +------> [test mux] <--- det_out --- [detector] <-- drain
+                                          |    ^ sel_bias, sel_det            ^ det_en
+                                          |    |                              |
+        tester --pad-- test_pin [ESD pad]-+   [controller] -------------------+
+                                                ^
+        tester --> test_clk, test_data, test_load, test_rst_n
+```
+
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| rf_in | RF input | Amplifier input at the pad, with ESD diodes. It needs the board match and gate bond of the external parts table. |
+| gate | internal | M0's gate, joined to rf_in by the on-chip trace |
+| src | RF | M0's source, bonded to the package ground by two bonds of its own, apart from vss |
+| drain | RF | Cascode drain, fed from vdd through the drain spiral Ld |
+| rf_out | RF output | Tap output, matched to 50 ohm and held at vdd/2. It needs a DC block. |
+| iref | bias input | Bias current of 100 uA, sourced into the pin from the supply |
+| test_pin | analog output | Test-mode readout at DC, pulled to vss in normal mode |
+| test_clk | digital input | Serial clock of the controller, rising-edge active |
+| test_data | digital input | Serial data, MSB first |
+| test_load | digital input | Loads the held word into the mode register at a rising test_clk |
+| test_rst_n | digital input | Asynchronous reset to normal mode, active low |
+| vdd | supply | 1.62 to 1.98 V, two bonds |
+| vss | ground | Two bonds to the package ground |
+
+The controller's outputs (sel_bias, sel_det and det_en) stay inside the macro. Each is driven by a sky130_fd_sc_hd__buf_2 on vdd.
+
+## Operating conditions
+
+| Parameter | Least | Typical | Greatest | Unit |
+|---|---|---|---|---|
+| Supply (vdd) | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Frequency | 2.40 | 2.44 | 2.48 | GHz |
+| Bias current into iref | | 100 | | uA |
+| Source and load impedance | | 50 | | ohm |
+| test_clk period | 20 | | | ns |
+| Load on test_pin (tester) | | 5 pF in parallel with 1 Mohm | | |
+
+The logic inputs swing from vss to vdd. The benches drive them through 50 ohm and 5 pF with 1 ns edges, and the tester changes test_data, test_load and test_rst_n on the falling edge of test_clk.
+
+## External parts
+
+The match was solved once by the sizing script at the typical corner, and the same values are used at every corner. Bondwires have a Q of 30 and the drain spiral a Q of 8 at 2.44 GHz.
+
+| Part | Value | Placement |
+|---|---|---|
+| Input DC block | 15 pF | board, in series at port 1 |
+| Cm | 1.889 pF | board, shunt to ground |
+| Lm | 4.201 nH, Q 30 | board, in series towards the package |
+| Gate bond | 1.0 nH | package to rf_in |
+| Source bonds | two of 1.028 nH | src to package ground |
+| Ld | 4.284 nH, Q 8 | on-chip spiral from vdd to drain, lumped outside the drawn core |
+| Output bond | 1.0 nH | rf_out to package |
+| Output DC block | 15 pF | board, in series at port 2 |
+| Supply bonds | two of 1 nH on each rail | |
+| Supply decoupling | 100 pF | board |
+
+## Electrical characteristics
+
+Every figure below comes from `make characteristics` of 2026-12-24, which runs `signoff sim signoff/kagrel.toml` on every row's bench at the five corners without mismatch and records the values in `doc/runs/characteristics.csv`. Typical is the tt corner, and least and greatest are over the five corners.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+The source column says where each figure comes from. Extracted core means the drawn core (kagrel_lna, kagrel_bias, the ESD pads at rf_in and rf_out and the supply clamp) from its layout extraction, with capacitance only and with the coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are schematics in those runs, with estimated wire loads. Model means the Verilog-A model with its coefficients fitted at that corner.
+
+| Parameter | Conditions | Least | Typical | Greatest | Limit | Source |
+|---|---|---|---|---|---|---|
+| S21 | lowest across 2.40 to 2.48 GHz | 12.70 | 13.80 | 14.84 | at least 10 dB | extracted core |
+| Noise figure | 2.44 GHz, 50 ohm source at 290 K | 1.50 | 2.04 | 2.63 | at most 4.5 dB | extracted core |
+| S11 | highest across 2.40 to 2.48 GHz | -19.72 | -17.13 | -13.62 | at most -8 dB | extracted core |
+| Rollett K | lowest from 0.1 to 10 GHz | 1.44 | 1.54 | 1.66 | above 1 | extracted core |
+| abs(Delta) | highest from 0.1 to 10 GHz | 0.988 | 0.990 | 0.991 | at most 1 | extracted core |
+| IIP3 | two tones at 2.439 and 2.441 GHz | -1.14 | -0.33 | -0.33 | at least -10 dBm | model |
+| Model gain against transistors | magnitude of the difference at 2.44 GHz | 0.005 | 0.005 | 0.021 | at most 1 dB | model and extracted core |
+| Transient gain of the whole macro | -30 dBm at 2.44 GHz, after the controller's reset | 12.93 | 13.99 | 14.95 | at least 10 dB | extracted core |
+| Supply power | detector mode, the highest of the three | | 9.19 | | at most 15 mW at tt | extracted core |
+| Detector rise | test pin, tone from -30 to -20 dBm | 84.6 | 106.8 | 145.5 | at least 20 mV | extracted core |
+| Detector filter corner | at the test pin with 5 pF, lower of rising and falling steps | 39.5 | 50.6 | 68.4 | at least 20 MHz | extracted core |
+| Bias monitor error | test pin against vb | 0.03 | 0.08 | 13.7 | at most 20 mV | extracted core |
+| Test-mode errors | each mode loaded by the controller, read at the test pin | 0 | 0 | 0 | none | extracted core, controller RTL |
+| ESD pad capacitance | at 0.8 V | 104 | 121 | 138 | at least 90 fF | schematic pad |
+| Supply clamp capacitance | at 2.44 GHz | 85.5 | 92.5 | 99.7 | none | schematic clamp |
+| Supply clamp leakage | at vdd | 0.002 | 0.022 | 0.91 | none | schematic clamp |
+
+Supply power is bounded at the typical corner only. At tt it is 8.72 mW in normal mode, 8.66 mW in bias-monitor mode and 9.19 mW in detector mode, with 4.84 mA from vdd in normal mode. The stretch goals (S11 of at most -12 dB and a noise figure of at most 3.5 dB at every corner) are met.
+
+Over 16 fixed-seed mismatch samples at tt, in the `signoff run` of `make test`, S21 stays at 13.54 dB or more, the noise figure at 2.08 dB or less and the detector rise at 101 mV or more.
+
+## Curves
+
+The curves are drawn by `make plots` from the records of `make curves` of 2026-12-24 in `doc/runs/`, which run the sweeps in `benches/sweeps/` on the extracted core at the five corners.
+
+![S21 and S11 against frequency](curves_sparam.png)
+
+With the tap matched, the tank's loaded Q is about 1.4, so S21 is nearly flat across the band. At tt it peaks at 14.15 dB near 2.375 GHz and falls to 13.80 dB at 2.48 GHz. The S11 dip lies at 2.42 GHz at tt (-28.4 dB).
+
+![Noise figure against frequency](curves_noise.png)
+
+![Detector test-pin voltage against input power](curves_detector.png)
+
+The detector follows a square law up to about -25 dBm available input. Its resting level differs by corner (278 to 505 mV at -40 dBm), so a test program reads the rise between two input levels, not the level itself.
+
+## Test mode
+
+The controller shifts test_data into a 4-bit word on every rising test_clk while test_load is low. A rising test_clk with test_load high does not shift. It loads the mode register from the word when the word's upper two bits are the key 2'b10, and returns the mode to normal otherwise. A word is therefore sent as four bits MSB first with test_load low, then one edge with test_load high. test_rst_n clears the word and the mode at once, whatever the clock.
+
+| Word, MSB first | Mode | test_pin | Detector |
+|---|---|---|---|
+| 1000 | normal | pulled to vss | off |
+| 1001 | bias monitor | vb through a transmission gate | off |
+| 1010 | detector | det_out through a transmission gate | on |
+| 1011 | normal | pulled to vss | off |
+| any word without the key 10 | normal | pulled to vss | off |
+| after test_rst_n | normal | pulled to vss | off |
+
+The mode changes at the load edge and holds until the next load or reset. A macro that powers up without a reset still amplifies, because the RF path does not depend on the mode. In the testmode bench the test pin is within 50 mV of the selected source 250 ns after the load edge at every corner.
+
+The controller is synthesised, placed and routed to sky130_fd_sc_hd by the stock OpenROAD flow (`make flow`), on a 60 um by 60 um block. Its figures below are from the same `make characteristics` run.
+
+| Figure | Value | Conditions |
+|---|---|---|
+| Self-checking bench | 0 failed checks | literal bit sequences for every mode, a bad key, a reset in mid-word and a load without a reset |
+| Reset test | 0 unknown outputs | 128 copies, with test_clk, test_data and test_load each held at 0, 1, x or z, and test_rst_n unknown or floating before it is pulled low |
+| Routing violations | 0 | after detailed routing |
+| Setup slack | 4.811 ns | 20 ns test_clk, 5% derate, worst of ss -40 C 1.60 V and ff -40 C 1.95 V |
+| Hold slack | 0.305 ns | the same |
+
+## Model
+
+`model/kagrel_lna.va` is a 50 ohm two-port for system simulation, compiled with OpenVAF. Its output into a matched load is a1·v + a3·v³ of the input voltage v, and a white noise current at the input gives the fitted noise figure against a 50 ohm source at 290 K.
+
+| Parameter | Meaning | Unit |
+|---|---|---|
+| a1 | small-signal voltage gain into 50 ohm | V/V |
+| a3 | third-order coefficient | 1/V² |
+| nf_db | noise figure at 290 K | dB |
+| r_port | port resistance, 50 by default | ohm |
+
+The model bench (`signoff sim signoff/kagrel.toml model`) fits the model at each corner. Single-tone transistor transients of the whole macro at -35 and -25 dBm give the complex first- and third-order gains from amplitude and phase, and a1 and a3 follow from their magnitudes, with a3 negative when G3 lies more than 90 degrees from G1. A run at -30 dBm checks the fit. The noise figure is the transistors' .noise figure at 2.44 GHz. The fitted values from the same run are below (`doc/runs/characteristics_model.txt`).
+
+| Corner | a1 (V/V) | a3 (1/V²) | G3 from G1 | nf_db | M0 current | Transistor gain at 2.44 GHz | Model gain at 2.44 GHz | IIP3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.008 | -72.2 | -167.6 deg | 2.04 dB | 4.70 mA | 14.00 dB | 13.99 dB | -0.33 dBm |
+| ss_hot | 4.438 | -73.5 | -162.9 deg | 2.63 dB | 4.23 mA | 12.95 dB | 12.94 dB | -0.93 dBm |
+| ss_cold | 4.786 | -83.2 | -159.4 deg | 1.71 dB | 3.92 mA | 13.61 dB | 13.60 dB | -1.14 dBm |
+| ff_cold | 5.600 | -97.3 | 177.8 deg | 1.50 dB | 5.44 mA | 14.98 dB | 14.96 dB | -1.14 dBm |
+| ff_hot | 5.162 | -74.7 | -171.2 deg | 2.29 dB | 5.52 mA | 14.27 dB | 14.26 dB | -0.34 dBm |
+
+At -30 dBm the fit misses the transistors' gain by 0.02 to 0.24 of the third-order term there, against the bench's tolerance of 0.3. The two-tone run drives the model 30 dB below its fitted IIP3 and reads the third-order products at 2.437 and 2.443 GHz from its spectrum.
+
+## Layout
+
+The core is drawn in Magic from the kit's device generators and measures 197.2 um by 199.1 um (39,245 um² bounding box). It passes the KLayout and Magic DRC decks with no errors and matches its schematic in LVS. M0 and M1 share their middle diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The ESD pads sit at the left (rf_in) and right (rf_out) edges. The detector, test mux, test-pin pad and controller are not drawn yet.
+
+![Layout of kagrel_core](kagrel_core_layout.png)
+
+## Caveats
+
+- The noise figure excludes ESD substrate coupling, which the extraction does not model.
+- M0's gate resistance (1.72 ohm for 90 fingers of 3 um fed from both ends) is missing from the PDK's device model and from a capacitance-only extraction. It is carried as a resistor in the bench fixture ahead of the gate, computed from the poly sheet resistance and contact resistance of the drawn fingers. In the drawing each finger is contacted at one end and reaches the other end's contact through the poly bar that joins the fingers, which the 1.72 ohm does not count. In the fixture it also carries Cex's current, which overstates its noise. Its share of the noise figure is 0.26 dB at tt on the schematic core (`make gate-noise`).
+- The sizing script centres the match with M0 and M1 as single nf = 90 devices. The extraction splits them into fingers, which the PDK's models give about 8% less gm, so the S11 dip sits at 2.42 GHz at tt rather than at 2.44 GHz.
+- IIP3 comes from the model, fitted to transistor runs at each corner, not from a two-tone transistor run.
