@@ -121,11 +121,3 @@ proc spectrum::phasors {times values window frequencies} {
     }
     return $result
 }
-
-proc spectrum::magnitude {z} {
-    expr {hypot([lindex $z 0], [lindex $z 1])}
-}
-
-proc spectrum::angle_deg {z} {
-    expr {atan2([lindex $z 1], [lindex $z 0])*180.0/acos(-1.0)}
-}

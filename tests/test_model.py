@@ -71,10 +71,10 @@ def test_tone_amplitude_and_phase():
         set window [expr {{4/2.44e9}}]
         lassign [spectrum::phasors $times [spectrum::column $table v(sig)] $window 2.44e9] sig
         lassign [spectrum::phasors $times [spectrum::column $table v(port2)] $window 2.44e9] out
-        show sig_mag [spectrum::magnitude $sig]
-        show sig_deg [spectrum::angle_deg $sig]
-        show out_mag [spectrum::magnitude $out]
-        show out_deg [spectrum::angle_deg $out]
+        show sig_mag [fit::cabs $sig]
+        show sig_deg [fit::angle_deg $sig]
+        show out_mag [fit::cabs $out]
+        show out_deg [fit::angle_deg $out]
     """)
     assert found["sig_mag"] == pytest.approx(0.2, rel=1e-6)
     assert found["sig_deg"] == pytest.approx(30.0, abs=1e-4)
@@ -203,7 +203,7 @@ def test_two_tone_on_known_cubic():
         }}
         set fundamentals [spectrum::phasors $times $output 1e-6 {{2.439e9 2.441e9}}]
         set products [spectrum::phasors $times $output 1e-6 {{2.437e9 2.443e9}}]
-        show fundamental [spectrum::magnitude [lindex $fundamentals 0]]
+        show fundamental [fit::cabs [lindex $fundamentals 0]]
         show iip3_dbm [fit::two_tone_iip3_dbm {tone} $fundamentals $products]
         show cubic_iip3_dbm [fit::cubic_iip3_dbm {a1} {a3}]
     """)
