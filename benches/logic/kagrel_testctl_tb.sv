@@ -76,22 +76,21 @@ module kagrel_testctl_tb;
 
     // CHECKS
 
-    task automatic check(input string what, input logic [2:0] expected);
+    task automatic compare(input string what, input string outputs, input logic [2:0] found,
+                           input logic [2:0] expected);
         checks++;
-        if ({sel_bias, sel_det, det_en} !== expected) begin
+        if (found !== expected) begin
             failures++;
-            $display("FAIL %s: sel_bias sel_det det_en are %b, expected %b (at %0t ps)",
-                     what, {sel_bias, sel_det, det_en}, expected, $time);
+            $display("FAIL %s: %s %b, expected %b (at %0t ps)", what, outputs, found, expected, $time);
         end
     endtask
 
+    task automatic check(input string what, input logic [2:0] expected);
+        compare(what, "sel_bias sel_det det_en are", {sel_bias, sel_det, det_en}, expected);
+    endtask
+
     task automatic check_unreset(input string what, input logic [2:0] expected);
-        checks++;
-        if ({unreset_bias, unreset_det, unreset_en} !== expected) begin
-            failures++;
-            $display("FAIL %s: unreset controller gives %b, expected %b (at %0t ps)",
-                     what, {unreset_bias, unreset_det, unreset_en}, expected, $time);
-        end
+        compare(what, "unreset controller gives", {unreset_bias, unreset_det, unreset_en}, expected);
     endtask
 
     initial begin
