@@ -149,6 +149,10 @@ crossings:
 	  grep -v '^Not a sign-off' build/runs/crossings_$$bench.txt >> doc/runs/crossings.txt; \
 	done; cat doc/runs/crossings.txt; exit $$status
 
+# RUN-LOG FIGURES
+# a log's "name = value" lines joined into one "name=value, ..." line; fails on none
+LOG_FIGURES := awk 'NF == 3 && $$2 == "=" { line = line sep $$1 "=" $$3; sep = ", " } END { if (line == "") exit 1; print line }'
+
 # DATASHEET CURVES
 # Each corner's figures are read from its run log, because signoff sim prints only the
 # first 30 figures of a bench. Corners run CURVES_JOBS at a time.
@@ -174,7 +178,7 @@ define curve
 	status=0; for corner in $(2); do \
 	  log=$(CURVES_BUILD)/$(1)_$$corner/spec/$(1)/$$corner/run.log; \
 	  if [ ! -e $(CURVES_BUILD)/$(1)_$$corner.failed ] && \
-	     figures=$$(awk 'NF == 3 && $$2 == "=" { line = line sep $$1 "=" $$3; sep = ", " } END { if (line == "") exit 1; print line }' $$log); then \
+	     figures=$$($(LOG_FIGURES) $$log); then \
 	    echo "$(1) $$corner: $$figures" >> doc/runs/$(1).txt; \
 	  else \
 	    echo "$(1) $$corner: FAILED, $$(head -n 1 $(CURVES_BUILD)/$(1)_$$corner.txt)" >> doc/runs/$(1).txt; status=1; \
@@ -211,7 +215,7 @@ characteristics:
 	  > doc/runs/characteristics_model.txt; \
 	for corner in $(CURVE_CORNERS); do \
 	  log=build/runs/characteristics/spec/model/$$corner/command.log; \
-	  if figures=$$(awk 'NF == 3 && $$2 == "=" { line = line sep $$1 "=" $$3; sep = ", " } END { if (line == "") exit 1; print line }' $$log); then \
+	  if figures=$$($(LOG_FIGURES) $$log); then \
 	    echo "model $$corner: $$figures" >> doc/runs/characteristics_model.txt; \
 	  else echo "model $$corner: FAILED, no figures in $$log" >> doc/runs/characteristics_model.txt; status=1; fi; \
 	done; \
