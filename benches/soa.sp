@@ -31,14 +31,17 @@ source soa_nets.cir
 remcirc
 save $soa_nets
 
+* In both modes at every corner, a 120 ns run reaches its highest figure within 30 ns,
+* mostly at the tone's start, so 40 ns runs hold it
+
 * NORMAL MODE
-tran 5p 120n 0 5p
+tran 5p 40n 0 5p
 wrdata soa_normal.txt $soa_nets
 
 * DETECTOR MODE
 alterparam detector_mode=1
 reset
-tran 5p 120n 0 5p
+tran 5p 40n 0 5p
 wrdata soa_detector.txt $soa_nets
 .endc
 .end

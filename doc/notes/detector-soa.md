@@ -24,7 +24,7 @@ While disabled, XMOFF held the follower's bias node at vss, so dgate sat at 0 V 
 - The tail's gate (tail_gate) is passed from nref by XMPASS when det_en is high and held at vss by XMCUT when it is low. Both are minimum NMOS, because tail_gate carries no DC current.
 - XMTAIL is 58 fingers, and XMKEEP takes the other 2 of the previous 60 with its gate on nref. Detector mode keeps the same 30:1 tail. While disabled, XMKEEP draws about 9 uA.
 
-The first cut cut the whole tail and left det_out floating. A 400 ns run at ff_cold (a copy of the bench's deck with longer transients, outside the benches) showed the follower pumping det_out up by peak detection. XMTAIL's Vds rose from 1.42 to 1.49 V between 40 ns and 400 ns and was still climbing, so no run of a minute could show where it stops. With XMKEEP, det_out settles within 40 ns, and every device's figure changes by less than 3 mV (downwards) between the 80 to 120 ns window and the 360 to 400 ns window. The bench's 120 ns runs judge the tone's start as well, which sets the highest rail figures.
+The first cut cut the whole tail and left det_out floating. A 400 ns run at ff_cold (a copy of the bench's deck with longer transients, outside the benches) showed the follower pumping det_out up by peak detection. XMTAIL's Vds rose from 1.42 to 1.49 V between 40 ns and 400 ns and was still climbing, so no run of a minute could show where it stops. With XMKEEP, det_out settles within 40 ns, and every device's figure changes by less than 3 mV (downwards) between the 80 to 120 ns window and the 360 to 400 ns window. The bench's runs judge the tone's start as well, which sets the highest rail figures. They were 120 ns long and are now 40 ns, because the bench's highest figure comes within the first 30 ns in both modes at every corner (`doc/runs/deck_shortening.txt`).
 
 The always-on reference and XMKEEP add 31 uW in normal mode at tt (8.721 to 8.752 mW) and 8 uW in detector mode (9.496 to 9.504 mW), from `signoff sim signoff/kagrel.toml power --corner tt --schematic --samples 0`.
 
