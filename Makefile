@@ -1,7 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
-TT_BENCHES := sparam noise detector detector_corner power function testmode esd soa
+HBM_BENCHES := hbm_rf_in hbm_rf_out hbm_test hbm_iref hbm_supply
+TT_BENCHES := sparam noise detector detector_corner power function testmode esd soa $(HBM_BENCHES) powerup
 
 # SIZING
 SIZING_CORNERS := tt ss_hot ff_cold
@@ -30,14 +32,10 @@ sizing: build/sizing/kagrel_sizing.txt
 	cat $<
 
 # TYPICAL-CORNER BENCHES
-# Each bench's whole output goes to build/benches first, because a pipe into head
-# would hide a failed run behind head's own status.
-benches: rtl
-	mkdir -p build/benches
-	set -e; for bench in $(TT_BENCHES); do \
-	  $(SIGNOFF) sim signoff/kagrel.toml $$bench --corner tt > build/benches/$$bench.txt; \
-	  head -n 1 build/benches/$$bench.txt; \
-	done
+# One parallel run without the mismatch samples, which make test runs. Its folder is
+# build/benches, so that the run folders of make test in build/signoff stay as they were.
+benches: rtl layout
+	$(SIGNOFF) sim signoff/kagrel.toml $(TT_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/benches
 
 # CONTROLLER
 # the register logic as Icarus runs it in d_cosim, where the kit's buffers are transistors
@@ -89,18 +87,40 @@ doc/kagrel_core_layout.png: build/layout/kagrel_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # CI
-test: sizing layout rtl model
+# make test stamps its start and end in build/ci_time for make ci-time. test-start comes
+# first among the prerequisites, so that a serial make stamps before the build.
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+.PHONY: test-start ci-time
+
+test: test-start sizing layout rtl model
 	$(PYTHON) -m pytest tests
-	set -e; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config; \
-	done
+	set -e; for config in $(RUN_CONFIGS); do $(SIGNOFF) run $$config; done
+	date +%s.%N > build/ci_time/test_end
+
+test-start:
+	mkdir -p build/ci_time
+	rm -f build/ci_time/test_end
+	date +%s.%N > build/ci_time/test_start
+
+# CI TIME RECORD
+# wall times of the last make test from its stamps and the run folders of signoff run
+CI_STAMPS ?= build/ci_time
+CI_RUNS ?= build/signoff
+CI_CONFIGS ?= $(RUN_CONFIGS)
+CI_RECORD ?= doc/runs/ci_time.txt
+CI_FOLDERS = $(foreach config,$(CI_CONFIGS),$(CI_RUNS)/$(basename $(notdir $(config))))
+
+ci-time:
+	mkdir -p $(dir $(CI_RECORD))
+	echo "# written by make ci-time: tclsh doc/ci_time.tcl $(CI_STAMPS) $(CI_FOLDERS)" > $(CI_RECORD).tmp
+	tclsh doc/ci_time.tcl $(CI_STAMPS) $(CI_FOLDERS) >> $(CI_RECORD).tmp || { rm -f $(CI_RECORD).tmp; exit 1; }
+	mv $(CI_RECORD).tmp $(CI_RECORD)
+	cat $(CI_RECORD)
 
 # RECORDED SWEEPS
 # Each writes its figures to doc/runs, whatever they show, for the design review record.
-.PHONY: gate-noise compression g3-phase supply-sweep mismatch crossings sweeps
-sweeps: gate-noise compression g3-phase supply-sweep mismatch crossings
-JOBS ?= $(shell nproc)
+.PHONY: gate-noise compression g3-phase supply-sweep mismatch crossings esd-diode hbm-pos-vss sweeps
+sweeps: gate-noise compression g3-phase supply-sweep mismatch crossings esd-diode hbm-pos-vss
 
 # record NAME BENCH CORNERS FILE NOTE: one line of figures for each corner
 define record
@@ -127,6 +147,21 @@ g3-phase:
 
 supply-sweep:
 	$(call record,supply-sweep,supply_sweep,tt,supply_sweep.txt,m0_id_ma_NvNN is M0's current in mA at a supply of N.NN V and m0_change_pct its change from 1.62 to 1.98 V over its value at 1.8 V. iref_headroom_v is the iref pin's distance below vdd at 1.62 V)
+
+esd-diode:
+	$(call record,esd-diode,esd_diode,tt,esd_diode.txt,one_v is the pad PMOS as one instance of 48 um at 1.3 A forward, six_v as six instances of 8 um, short_v one instance with the kit's body network shorted)
+
+# the positive zaps of every pin to vss on the extracted core at tt, figures from the
+# post script's log
+hbm-pos-vss:
+	mkdir -p doc/runs build/runs
+	rm -rf build/runs/hbm_pos_vss
+	status=0; $(SIGNOFF) sim signoff/kagrel.toml hbm_pos_vss --corner tt --samples 0 --out build/runs/hbm_pos_vss \
+	  > build/runs/hbm_pos_vss.txt || status=1; \
+	{ echo "# written by make hbm-pos-vss: signoff sim signoff/kagrel.toml hbm_pos_vss --corner tt --samples 0, figures from the post script's log"; \
+	  if [ $$status -ne 0 ]; then echo "hbm_pos_vss tt: FAILED, $$(head -n 1 build/runs/hbm_pos_vss.txt)"; \
+	  else cat build/runs/hbm_pos_vss/spec/hbm_pos_vss/tt/post.log; fi; } > doc/runs/hbm_pos_vss.txt; \
+	cat doc/runs/hbm_pos_vss.txt; exit $$status
 
 # figures of the 16 fixed-seed samples at tt, beside the locked mismatch rows
 mismatch:
@@ -203,7 +238,7 @@ plots:
 
 # DATASHEET FIGURES
 # every row's bench at the five locked corners without mismatch, for the datasheet's tables
-CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd soa model logic flow
+CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd soa $(HBM_BENCHES) powerup model logic flow
 .PHONY: characteristics
 
 characteristics:
@@ -222,4 +257,12 @@ characteristics:
 	    echo "model $$corner: $$figures" >> doc/runs/characteristics_model.txt; \
 	  else echo "model $$corner: FAILED, no figures in $$log" >> doc/runs/characteristics_model.txt; status=1; fi; \
 	done; \
-	cat doc/runs/characteristics.csv doc/runs/characteristics_model.txt; exit $$status
+	echo "# written by make characteristics: each hbm bench's figures at each corner, from its post script's log" \
+	  > doc/runs/characteristics_hbm.txt; \
+	for bench in $(HBM_BENCHES); do for corner in $(CURVE_CORNERS); do \
+	  log=build/runs/characteristics/spec/$$bench/$$corner/post.log; \
+	  if figures=$$($(LOG_FIGURES) $$log); then \
+	    echo "$$bench $$corner: $$figures" >> doc/runs/characteristics_hbm.txt; \
+	  else echo "$$bench $$corner: FAILED, no figures in $$log" >> doc/runs/characteristics_hbm.txt; status=1; fi; \
+	done; done; \
+	cat doc/runs/characteristics.csv doc/runs/characteristics_model.txt; cut -c 1-150 doc/runs/characteristics_hbm.txt; exit $$status

@@ -117,7 +117,13 @@ proc soa::parse {cells deck} {
                 set target [lindex $nodes 4]
                 set nodes [lrange $nodes 0 3]
             }
-            set instance [list $first $nodes $target $where]
+            set params [dict create]
+            foreach field $fields {
+                if {[regexp {^([a-z_][a-z0-9_]*)=(.+)$} $field -> key value]} {
+                    dict set params $key $value
+                }
+            }
+            set instance [list $first $nodes $target $where $params]
             if {$current eq ""} {
                 dict lappend netlist top $instance
             } else {
@@ -132,8 +138,9 @@ proc soa::parse {cells deck} {
 }
 
 # HIERARCHY
-# Every kit MOS below the one top-level instance of the top cell, as {path model d g s b}
-# with nets named as ngspice names them (x1.xdet.dgate, or the top net itself).
+# Every kit MOS below the one top-level instance of the top cell, as
+# {path model d g s b params} with nets named as ngspice names them (x1.xdet.dgate, or the
+# top net itself) and params the instance's key=value pairs.
 proc soa::devices {netlist} {
     variable top_cell
     set tops [lsearch -all -inline -index 2 [dict get $netlist top] $top_cell]
@@ -164,7 +171,7 @@ proc soa::walk {netlist path cell nets found_name} {
         dict set map $port $net
     }
     foreach instance $body {
-        lassign $instance name nodes target place
+        lassign $instance name nodes target place params
         set local {}
         foreach node $nodes {
             if {$node in {0 gnd}} {
@@ -179,7 +186,7 @@ proc soa::walk {netlist path cell nets found_name} {
             if {[llength $local] != 4} {
                 error "$place: MOS $name has [llength $local] nodes, expected d g s b"
             }
-            lappend found [list $path.$name $target {*}$local]
+            lappend found [list $path.$name $target {*}$local $params]
         } elseif {[string index $name 0] eq "x"} {
             if {[string match sky130_fd_pr__* $target] && ![dict exists $netlist subckt $target]} continue
             walk $netlist $path.$name $target $local found

@@ -106,23 +106,62 @@ proc strip_via {x y1 y2} {
     via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# Hand-drawn ESD MOS with 2.5 um drain strips as ballast: S G D G S G D G S G D G S,
-# inner sources 0.58 um and outer ones 0.29 um, 8 um fingers at L 0.5 um. The generator
-# puts every contact next to its gate, so it cannot draw the ballast.
-proc esd_mos {type x y} {
+# Kit nfet or pfet with the lower left corner of its diffusion at x y. A pfet cell
+# carries its own n-well, 0.18 um beyond the diffusion at the sides and 0.5 um at the ends.
+proc fet {name type x y parameters} {
+    if {$type eq "n"} {
+        set generator sky130_fd_pr__nfet_01v8; set margin_x 0.0; set margin_y 0.44
+    } else {
+        set generator sky130_fd_pr__pfet_01v8; set margin_x 0.18; set margin_y 0.5
+    }
+    device $name $generator [expr {$x - $margin_x}] [expr {$y - $margin_y}] [dict merge {guard 0} $parameters]
+}
+
+# Poly bars join the gates of a fet at both ends, and m1 straps from x1 to x2 run over
+# the gate contacts, which the generator puts at alternate ends. The pfet's contacts
+# reach 0.045 um further off the diffusion than the nfet's.
+proc gate_bars {type x y w l nf x1 x2} {
+    set reach [expr {$type eq "n" ? 0.44 : 0.485}]
+    set pitch [finger_pitch $l]
+    set first [expr {$x + 0.145 + 0.5 * $pitch - 0.165}]
+    set last [expr {$x + 0.145 + ($nf - 0.5) * $pitch + 0.165}]
+    set top [expr {$y + $w}]
+    if {$nf > 1} {
+        rect poly $first [expr {$top + 0.11}] $last [expr {$top + $reach}]
+        rect poly $first [expr {$y - $reach}] $last [expr {$y - 0.11}]
+    }
+    rect m1 $x1 [expr {$top + $reach - 0.28}] $x2 [expr {$top + $reach + 0.52}]
+    rect m1 $x1 [expr {$y - $reach - 0.52}] $x2 [expr {$y - $reach + 0.28}]
+}
+
+# m3 taken out of the vss plate for an island of another net. The plate is wide metal,
+# so an island keeps 0.45 um clear of it (0.4 um above 3 um of width).
+proc hole {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    erase m3
+}
+
+# Hand-drawn ESD MOS with 2.5 um drain strips as ballast: S G D G S ... G S, inner
+# sources 0.58 um and outer ones 0.29 um, at L 0.5 um. The generator puts every contact
+# next to its gate, so it cannot draw the ballast.
+proc esd_mos {type x y {fingers 6} {width 8.0}} {
     if {$type eq "n"} {
         set diff ndiff; set gate nfet; set contact ndc
     } else {
         set diff pdiff; set gate pfet; set contact pdc
     }
-    set top [expr {$y + 8.0}]
-    rect $diff $x $y [expr {$x + 12.24}] $top
+    set pairs [expr {$fingers / 2}]
+    set length [expr {$pairs * 4.08}]
+    set top [expr {$y + $width}]
+    rect $diff $x $y [expr {$x + $length}] $top
     set gates {}
-    foreach offset {0.29 3.29 4.37 7.37 8.45 11.45} {
-        set gx [expr {$x + $offset}]
-        lappend gates $gx
-        rect poly $gx [expr {$y - 0.13}] [expr {$gx + 0.5}] [expr {$top + 0.6}]
-        rect $gate $gx $y [expr {$gx + 0.5}] $top
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        foreach offset {0.29 3.29} {
+            set gx [expr {$x + $pair * 4.08 + $offset}]
+            lappend gates $gx
+            rect poly $gx [expr {$y - 0.13}] [expr {$gx + 0.5}] [expr {$top + 0.6}]
+            rect $gate $gx $y [expr {$gx + 0.5}] $top
+        }
     }
     rect poly [lindex $gates 0] [expr {$top + 0.2}] [expr {[lindex $gates end] + 0.5}] [expr {$top + 0.6}]
     foreach gx $gates {
@@ -132,10 +171,11 @@ proc esd_mos {type x y} {
         mcon [expr {$cx - 0.085}] [expr {$top + 0.315}] [expr {$cx + 0.085}] [expr {$top + 0.485}]
     }
     rect m1 [lindex $gates 0] [expr {$top + 0.25}] [expr {[lindex $gates end] + 0.5}] [expr {$top + 1.3}]
-    set sources {}
-    foreach offset {0.145 4.08 8.16 12.095} {lappend sources [expr {$x + $offset}]}
+    set sources [list [expr {$x + 0.145}]]
+    for {set pair 1} {$pair < $pairs} {incr pair} {lappend sources [expr {$x + $pair * 4.08}]}
+    lappend sources [expr {$x + $length - 0.145}]
     set drains {}
-    foreach offset {2.04 6.12 10.2} {lappend drains [expr {$x + $offset}]}
+    for {set pair 0} {$pair < $pairs} {incr pair} {lappend drains [expr {$x + $pair * 4.08 + 2.04}]}
     foreach cx [concat $sources $drains] {
         rect $contact [expr {$cx - 0.085}] [expr {$y + 0.12}] [expr {$cx + 0.085}] [expr {$top - 0.12}]
         rect li [expr {$cx - 0.085}] [expr {$y + 0.04}] [expr {$cx + 0.085}] [expr {$top - 0.04}]
@@ -149,7 +189,7 @@ proc esd_mos {type x y} {
     foreach cx $drains {
         strip_via $cx [expr {$y + 2.0}] [expr {$top - 2.0}]
     }
-    rect m2 $x [expr {$y + 1.9}] [expr {$x + 12.24}] [expr {$top - 1.9}]
+    rect m2 $x [expr {$y + 1.9}] [expr {$x + $length}] [expr {$top - 1.9}]
 }
 
 # ESD pad at x with the NMOS in a p-tap ring and the PMOS above it in an n-well ring. The
@@ -191,43 +231,46 @@ load kagrel_core
 # DECOUPLING AND SNUBBER BANK
 # Six columns of 30 um MIM units share one m3 bottom plate on vss. The first three
 # columns are the supply decoupling, the rest the snubber, and the snubber's resistors
-# sit in the one free place at the top of the last column.
+# sit in the one free place at the top of the last column. The bank starts one row
+# pitch below the origin, which leaves a band under the rails for the supply clamps.
 set column_pitch 33.06
 set row_pitch 31.6
+set bank_y [expr {-$row_pitch}]
+set bank_top [expr {$bank_y + 4 * $row_pitch - 1.2}]
 set unit 0
 for {set column 0} {$column < 6} {incr column} {
     set x [expr {$column * $column_pitch}]
     set rows [expr {$column == 5 ? 3 : 4}]
     for {set row 0} {$row < $rows} {incr row} {
         incr unit
-        set y [expr {$row * $row_pitch}]
+        set y [expr {$bank_y + $row * $row_pitch}]
         device bank$unit sky130_fd_pr__cap_mim_m3_1 $x $y {w 30 l 30}
         if {$row > 0} {
             rect m4 [expr {$x + 2.0}] [expr {$y - 2.1}] [expr {$x + 28.0}] [expr {$y + 0.5}]
         }
     }
 }
-rect m3 0 0 164.1 135.6
-rect m3 164.1 0 197.16 93.6
-rect m3 164.1 126.1 197.16 135.6
+rect m3 0 $bank_y 164.1 $bank_top
+rect m3 164.1 $bank_y 197.16 [expr {$bank_top - $row_pitch}]
 
-# decoupling tops up to the vdd rail
+# decoupling tops up to the clamp band's vdd sheet
 for {set column 0} {$column < 3} {incr column} {
     set x [expr {$column * $column_pitch}]
-    rect m4 [expr {$x + 1.0}] 124.0 [expr {$x + 29.0}] 127.0
+    rect m4 [expr {$x + 1.0}] [expr {$bank_top - 1.2}] [expr {$x + 29.0}] [expr {$bank_top + 0.9}]
 }
 
 # snubber tops joined below the bank
 for {set column 3} {$column < 6} {incr column} {
     set x [expr {$column * $column_pitch}]
-    rect m4 [expr {$x + 1.0}] -4.0 [expr {$x + 29.0}] 1.0
+    rect m4 [expr {$x + 1.0}] [expr {$bank_y - 4.0}] [expr {$x + 29.0}] [expr {$bank_y + 1.0}]
 }
-rect m4 [expr {3 * $column_pitch + 1.0}] -4.0 [expr {5 * $column_pitch + 29.0}] -1.5
+rect m4 [expr {3 * $column_pitch + 1.0}] [expr {$bank_y - 4.0}] [expr {5 * $column_pitch + 29.0}] [expr {$bank_y - 1.5}]
 
 # snubber resistors, four rows, vdd on the upper pads and snub on the lower ones
+set snub_y [expr {$bank_top - $row_pitch + 1.4}]
 set unit 0
 for {set row 0} {$row < 4} {incr row} {
-    set y [expr {95.0 + $row * 7.4}]
+    set y [expr {$snub_y + $row * 7.4}]
     set last_x 0
     for {set position 0} {$position < 4 && $unit < 14} {incr position} {
         incr unit
@@ -240,17 +283,17 @@ for {set row 0} {$row < 4} {incr row} {
     rect m2 165.6 [expr {$y + 0.3}] $last_x [expr {$y + 1.8}]
     rect m2 167.4 [expr {$y + 2.85}] 195.6 [expr {$y + 4.35}]
 }
-rect m2 165.6 95.0 166.8 119.0
-rect m2 194.4 97.85 195.6 125.6
-via2 165.75 95.1 166.65 96.3
-via3 165.75 95.1 166.65 96.3
-rect m4 165.72 93.0 166.68 96.3
-via2 194.55 124.4 195.45 125.4
-via3 194.55 124.4 195.45 125.4
-rect m4 194.5 124.4 195.5 127.0
+rect m2 165.6 $snub_y 166.8 [expr {$snub_y + 24.0}]
+rect m2 194.4 [expr {$snub_y + 2.85}] 195.6 [expr {$snub_y + 30.6}]
+via2 165.75 [expr {$snub_y + 0.1}] 166.65 [expr {$snub_y + 1.3}]
+via3 165.75 [expr {$snub_y + 0.1}] 166.65 [expr {$snub_y + 1.3}]
+rect m4 165.72 [expr {$snub_y - 2.0}] 166.68 [expr {$snub_y + 1.3}]
+via2 194.55 [expr {$snub_y + 29.4}] 195.45 [expr {$snub_y + 30.4}]
+via3 194.55 [expr {$snub_y + 29.4}] 195.45 [expr {$snub_y + 30.4}]
+rect m4 194.5 [expr {$snub_y + 29.4}] 195.5 127.0
 
 # RAILS
-# vdd on m4 right above the bank, vss on m3 and m2 above that
+# vdd on m4 right above the clamp band, vss on m3 and m2 above that
 rect m4 0 126.6 197.16 130.6
 rect m2 0 131.6 197.16 135.6
 via2 0.5 131.9 196.6 135.3
@@ -261,6 +304,169 @@ label_port vss metal3 1 132 5 135
 set finger_left 17.2
 set finger_right 177.0
 rect m4 $finger_left 126.6 [expr {$finger_left + 2.0}] 158.0
+
+# SUPPLY CLAMPS
+# The band between the bank and the rails holds the RC-triggered clamp and the
+# grounded-gate clamp. The m3 plate over the band is vss and an m4 sheet above it is
+# vdd, so both clamps reach the rails through vias along their whole length. The right
+# part of the band, with the trigger, has no plate.
+rect m3 0 $bank_top 135.0 135.6
+rect m3 135.0 126.1 197.16 135.6
+rect m4 0 113.6 100.0 127.0
+rect m4 0 [expr {$bank_top + 0.4}] 92.0 113.6
+
+# clamp NMOS: 200 fingers of 12 um in one row under the rails, sources on the even
+# strips and drains on the odd ones
+set mc_x 2.0
+set mc_y 116.0
+set mc_length [expr {200 * 0.48 + 0.29}]
+set mc_link [expr {$mc_x + $mc_length + 0.2}]
+fet xmc n $mc_x $mc_y {w 12 l 0.18 nf 200}
+gate_bars n $mc_x $mc_y 12 0.18 200 [expr {$mc_x + 0.2}] [expr {$mc_link + 0.7}]
+rect m1 $mc_link [expr {$mc_y - 0.96}] [expr {$mc_link + 0.7}] [expr {$mc_y + 12.96}]
+ring p [expr {$mc_x - 1.2}] [expr {$mc_y - 1.8}] [expr {$mc_x + $mc_length + 1.9}] [expr {$mc_y + 13.6}]
+for {set k 0} {$k <= 200} {incr k} {
+    set x [strip_x $mc_x 0.18 $k]
+    if {$k % 2} {
+        strip_via $x [expr {$mc_y + 6.4}] [expr {$mc_y + 11.6}]
+    } else {
+        strip_via $x [expr {$mc_y + 0.4}] [expr {$mc_y + 5.6}]
+    }
+}
+rect m2 [expr {$mc_x - 0.1}] [expr {$mc_y + 0.3}] [expr {$mc_x + $mc_length + 0.1}] [expr {$mc_y + 5.7}]
+rect m2 [expr {$mc_x - 0.1}] [expr {$mc_y + 6.3}] [expr {$mc_x + $mc_length + 0.1}] [expr {$mc_y + 11.7}]
+via2 [expr {$mc_x + 0.3}] [expr {$mc_y + 0.7}] [expr {$mc_x + $mc_length - 0.3}] [expr {$mc_y + 5.3}]
+hole [expr {$mc_x - 0.2}] [expr {$mc_y + 6.2}] [expr {$mc_x + $mc_length + 0.2}] [expr {$mc_y + 11.8}]
+via2 [expr {$mc_x + 0.3}] [expr {$mc_y + 6.7}] [expr {$mc_x + $mc_length - 0.3}] [expr {$mc_y + 11.3}]
+via3 [expr {$mc_x + 0.3}] [expr {$mc_y + 6.7}] [expr {$mc_x + $mc_length - 0.3}] [expr {$mc_y + 11.3}]
+# ring to the plate. On a ring edge via2 is drawn 0.4 um tall, because Magic writes no
+# cut into a via2 under 0.28 um or a via3 under 0.32 um and reports nothing.
+via1 $mc_x [expr {$mc_y - 1.93}] [expr {$mc_x + 86.0}] [expr {$mc_y - 1.67}]
+via2 $mc_x [expr {$mc_y - 2.0}] [expr {$mc_x + 86.0}] [expr {$mc_y - 1.6}]
+
+# grounded-gate clamp: twenty of the pad devices' ballasted fingers, 10 um wide, with
+# the drains up to the vdd sheet through an island in the plate
+set gc_x 2.0
+set gc_y 98.0
+set gc_length [expr {10 * 4.08}]
+esd_mos n $gc_x $gc_y 20 10.0
+ring p [expr {$gc_x - 1.0}] [expr {$gc_y - 1.0}] [expr {$gc_x + $gc_length + 1.0}] [expr {$gc_y + 11.5}]
+rect m1 $gc_x [expr {$gc_y + 11.0}] [expr {$gc_x + $gc_length}] [expr {$gc_y + 11.4}]
+via1 [expr {$gc_x + 0.5}] [expr {$gc_y - 1.13}] [expr {$gc_x + $gc_length - 0.5}] [expr {$gc_y - 0.87}]
+via2 [expr {$gc_x + 0.5}] [expr {$gc_y - 1.2}] [expr {$gc_x + $gc_length - 0.5}] [expr {$gc_y - 0.8}]
+hole [expr {$gc_x - 0.1}] [expr {$gc_y + 1.8}] [expr {$gc_x + $gc_length + 0.1}] [expr {$gc_y + 8.2}]
+via2 [expr {$gc_x + 0.4}] [expr {$gc_y + 2.3}] [expr {$gc_x + $gc_length - 0.4}] [expr {$gc_y + 7.7}]
+via3 [expr {$gc_x + 0.4}] [expr {$gc_y + 2.3}] [expr {$gc_x + $gc_length - 0.4}] [expr {$gc_y + 7.7}]
+
+# timer resistors: fourteen units folded at alternate ends, vdd at the right end of the
+# top unit and sense at the right end of the bottom one
+set chain_x 46.0
+set chain_top 112.0
+set chain_pitch 1.2
+for {set k 0} {$k < 14} {incr k} {
+    set y [expr {$chain_top - $k * $chain_pitch}]
+    device xrt[expr {$k + 1}] sky130_fd_pr__res_high_po_0p35 $chain_x $y {l 45 guard 0} 90
+    if {$k < 13} {
+        set fold_x [expr {$chain_x + ($k % 2 ? 48.36 : 0.3)}]
+        rect m1 $fold_x [expr {$y - $chain_pitch + 0.05}] [expr {$fold_x + 0.5}] [expr {$y + 0.3}]
+    }
+}
+set chain_end [expr {$chain_x + 47.3}]
+set sense_y [expr {$chain_top - 13 * $chain_pitch}]
+foreach y [list $chain_top $sense_y] {
+    hole [expr {$chain_end - 0.55}] [expr {$y - 0.55}] [expr {$chain_end + 2.15}] [expr {$y + 0.9}]
+    via1 $chain_end [expr {$y + 0.045}] [expr {$chain_end + 1.6}] [expr {$y + 0.305}]
+    via2 $chain_end [expr {$y - 0.025}] [expr {$chain_end + 1.6}] [expr {$y + 0.375}]
+    via3 $chain_end [expr {$y - 0.025}] [expr {$chain_end + 1.6}] [expr {$y + 0.375}]
+}
+rect m4 [expr {$chain_end - 0.01}] $chain_top [expr {$chain_end + 1.61}] 113.8
+
+# timer capacitor, its top plate reached on m4 from the sense end of the chain
+device xct sky130_fd_pr__cap_mim_m3_1 101.5 95.0 {w 30 l 30}
+rect m4 [expr {$chain_end - 0.01}] [expr {$sense_y - 0.3}] 103.0 [expr {$sense_y + 0.7}]
+
+# TRIGGER
+# Three inverters, the pfets in an n-well ring above the nfets' p-tap ring. Each stage's
+# input and output cross between the rings on m2, and one m2 track between the rings
+# chains the stages. Sense arrives under the capacitor, and the gate leaves along the
+# top of the band to the clamp's gate link.
+set n_top 107.1
+set p_bottom 112.2
+set track_y1 109.4
+set track_y2 109.85
+set gate_x 153.0
+rect m2 [expr {$chain_end - 0.05}] [expr {$sense_y - 0.1}] 136.8 [expr {$sense_y + 0.45}]
+rect m2 136.2 [expr {$sense_y - 0.1}] 136.8 $track_y2
+set track_x 136.2
+set stage 0
+foreach {x nf_n w_n nf_p w_p} {138.7 1 2 1 4  141.73 4 4 1 8  146.14 4 10 6 10} {
+    incr stage
+    set dx [expr {$x + 1.0}]
+    set y_n [expr {$n_top - $w_n}]
+    fet xmn$stage n $dx $y_n [list w $w_n l 0.15 nf $nf_n]
+    fet xmp$stage p $dx $p_bottom [list w $w_p l 0.25 nf $nf_p]
+    set right_n [expr {$dx + $nf_n * 0.48 + 0.29}]
+    set right_p [expr {$dx + $nf_p * 0.54 + 0.29}]
+    gate_bars n $dx $y_n $w_n 0.15 $nf_n $x $right_n
+    gate_bars p $dx $p_bottom $w_p 0.25 $nf_p $x $right_p
+
+    # sources on the even strips, to the ring edge away from the track
+    set half_n [expr {$n_top - 0.5 * $w_n}]
+    set half_p [expr {$p_bottom + 0.5 * $w_p}]
+    for {set k 0} {$k <= $nf_n} {incr k} {
+        set sx [strip_x $dx 0.15 $k]
+        if {$k % 2} {
+            strip_via $sx [expr {$half_n + 0.2}] [expr {$n_top - 0.2}]
+        } else {
+            strip_via $sx [expr {$y_n + 0.2}] [expr {$half_n - 0.2}]
+        }
+    }
+    for {set k 0} {$k <= $nf_p} {incr k} {
+        set sx [strip_x $dx 0.25 $k]
+        if {$k % 2} {
+            strip_via $sx [expr {$p_bottom + 0.2}] [expr {$half_p - 0.2}]
+        } else {
+            strip_via $sx [expr {$half_p + 0.2}] [expr {$p_bottom + $w_p - 0.2}]
+        }
+    }
+    if {$nf_n > 1} {
+        rect m2 [expr {$dx - 0.02}] [expr {$y_n + 0.1}] [expr {$right_n + 0.02}] [expr {$half_n - 0.15}]
+        rect m2 [expr {$dx + 0.45}] [expr {$half_n + 0.15}] [expr {$right_n - 0.45}] [expr {$n_top - 0.1}]
+    }
+    if {$nf_p > 1} {
+        rect m2 [expr {$dx + 0.45}] [expr {$p_bottom + 0.1}] [expr {$right_p - 0.45}] [expr {$half_p - 0.15}]
+        rect m2 [expr {$dx - 0.02}] [expr {$half_p + 0.15}] [expr {$right_p + 0.02}] [expr {$p_bottom + $w_p - 0.1}]
+    }
+    set tongue_n [strip_x $dx 0.15 [expr {$nf_n > 1 ? 2 : 0}]]
+    rect m2 [expr {$tongue_n - 0.16}] 95.14 [expr {$tongue_n + 0.16}] [expr {$y_n + 0.4}]
+    via1 [expr {$tongue_n - 0.13}] 95.17 [expr {$tongue_n + 0.13}] 95.43
+    set tongue_p [strip_x $dx 0.25 [expr {$nf_p > 1 ? 2 : 0}]]
+    rect m2 [expr {$tongue_p - 0.16}] [expr {$p_bottom + $w_p - 0.4}] [expr {$tongue_p + 0.16}] 124.01
+    via1 [expr {$tongue_p - 0.13}] 123.72 [expr {$tongue_p + 0.13}] 123.98
+
+    # input on both gates, output on both drains
+    rect m2 $x [expr {$n_top + 0.4}] [expr {$x + 0.4}] [expr {$p_bottom - 0.44}]
+    via1 [expr {$x + 0.07}] [expr {$n_top + 0.43}] [expr {$x + 0.33}] [expr {$n_top + 0.69}]
+    via1 [expr {$x + 0.07}] [expr {$p_bottom - 0.735}] [expr {$x + 0.33}] [expr {$p_bottom - 0.475}]
+    rect m2 [expr {$dx + 0.45}] [expr {$half_n + 0.15}] [expr {$dx + 0.86}] [expr {$half_p - 0.15}]
+    rect m2 $track_x $track_y1 [expr {$x + 0.4}] $track_y2
+    set track_x [expr {$dx + 0.45}]
+}
+rect m2 $track_x $track_y1 [expr {$gate_x + 0.5}] $track_y2
+rect m2 $gate_x $track_y1 [expr {$gate_x + 0.5}] [expr {$mc_y + 12.81}]
+rect m2 [expr {$mc_link + 0.1}] [expr {$mc_y + 12.35}] [expr {$gate_x + 0.5}] [expr {$mc_y + 12.81}]
+via1 [expr {$mc_link + 0.22}] [expr {$mc_y + 12.45}] [expr {$mc_link + 0.48}] [expr {$mc_y + 12.71}]
+
+# trigger rings: the p-tap ring to the plate's edge, the n-well ring up to the vdd rail
+ring p 137.5 95.3 152.0 [expr {$n_top + 1.6}]
+ring n 137.5 [expr {$p_bottom - 1.65}] 152.0 [expr {$p_bottom + 11.65}]
+via1 137.37 96.0 137.63 108.0
+via2 137.3 96.0 137.7 108.0
+rect m3 135.0 95.9 137.8 108.1
+via1 140.0 123.72 150.0 123.98
+via2 140.0 123.65 150.0 124.05
+via3 140.0 123.65 150.0 124.05
+rect m4 139.98 123.6 150.02 127.0
 
 # DEVICE ROWS
 # Row A holds the MIMs under the RF devices, top-aligned; row B the RF devices in their
@@ -560,38 +766,23 @@ esd_pad 182.0 right
 rect m3 188.0 154.5 189.0 $tap_y2
 via2 188.1 154.6 188.9 157.4
 
+# iref pad beside the left finger. Its strap rises on m3 left of the reference capacitor
+# and joins the cascode feed at the far end from XRCAS, so the pad loads only the pin
+# side of XRCAS.
+set esd_iref [esd_pad 22.0 right]
+set iref_join [lindex $esd_iref 0]
+label_port iref metal2 $iref_join 145.0 [lindex $esd_iref 1] 146.0
+via2 [expr {$iref_join + 0.1}] 156.8 [expr {$iref_join + 0.9}] 157.6
+rect m3 $iref_join 156.7 [expr {$iref_join + 1.0}] 163.5
+rect m3 21.5 162.5 [expr {$iref_join + 1.0}] 163.5
+rect m3 21.5 162.5 22.5 $feed_y2
+rect m3 21.5 $feed_y1 $feed_x1 $feed_y2
+
 # PMOS rings and sources on the vdd fingers
-rect m1 16.0 154.6 [expr {$finger_left + 2.0}] 155.6
+rect m1 16.0 154.6 21.25 155.6
 rect m1 $finger_right 154.6 181.25 155.6
 stack [expr {$finger_left + 0.1}] 154.7 [expr {$finger_left + 1.9}] 155.5
 stack [expr {$finger_right + 0.1}] 154.7 [expr {$finger_right + 1.9}] 155.5
-
-# SUPPLY CLAMP
-# along the rails, drains on vdd through the left finger
-set clamp_x 23.0
-set clamp_y 138.6
-device xclamp sky130_fd_pr__nfet_01v8 $clamp_x $clamp_y {w 10 l 0.5 nf 20 guard 0}
-set clamp_mid [expr {$clamp_y + 5.44}]
-set clamp_right [expr {$clamp_x + 16.09}]
-ring p [expr {$clamp_x - 1.0}] [expr {$clamp_y - 1.0}] [expr {$clamp_right + 1.0}] [expr {$clamp_y + 11.88}]
-for {set k 0} {$k <= 20} {incr k} {
-    set x [strip_x $clamp_x 0.5 $k]
-    if {$k % 2} {
-        strip_via $x [expr {$clamp_mid + 0.2}] [expr {$clamp_mid + 4.9}]
-    } else {
-        strip_via $x [expr {$clamp_mid - 4.9}] [expr {$clamp_mid - 0.2}]
-    }
-}
-rect m1 $clamp_x [expr {$clamp_mid + 5.16}] $clamp_right [expr {$clamp_y + 11.7}]
-rect m1 $clamp_x [expr {$clamp_y - 0.9}] $clamp_right [expr {$clamp_mid - 5.16}]
-rect m2 [expr {$clamp_x - 0.1}] [expr {$clamp_mid + 0.15}] [expr {$clamp_right + 0.1}] [expr {$clamp_mid + 5.0}]
-rect m2 [expr {$clamp_x - 0.1}] [expr {$clamp_y - 0.7}] [expr {$clamp_right + 0.1}] [expr {$clamp_mid - 0.15}]
-via1 [expr {$clamp_x + 0.5}] [expr {$clamp_y - 0.6}] [expr {$clamp_right - 0.5}] [expr {$clamp_y - 0.1}]
-rect m2 $finger_left [expr {$clamp_mid + 1.0}] $clamp_x [expr {$clamp_mid + 4.0}]
-via2 [expr {$finger_left + 0.1}] [expr {$clamp_mid + 1.1}] [expr {$finger_left + 1.9}] [expr {$clamp_mid + 3.9}]
-via3 [expr {$finger_left + 0.1}] [expr {$clamp_mid + 1.1}] [expr {$finger_left + 1.9}] [expr {$clamp_mid + 3.9}]
-via1 [expr {$clamp_x - 0.5}] 137.47 [expr {$clamp_right + 0.5}] 137.73
-rect m2 [expr {$clamp_x - 0.5}] 134.0 [expr {$clamp_right + 0.5}] [expr {$clamp_y - 0.5}]
 
 # PORTS AND OUTPUT
 port makeall

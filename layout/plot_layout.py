@@ -34,7 +34,9 @@ def main(gds_path, png_path):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image_with_options(png_path, 1000, 1060, 0, 0, 0, db.DBox(), False)
+    extent = view.active_cellview().cell.dbbox()
+    height = round(1000 * 1.06 * extent.height() / extent.width())
+    view.save_image_with_options(png_path, 1000, height, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
