@@ -112,7 +112,7 @@ Findings from the design work
      - 400 ohm in series with the cascode bypass, carried by the sizing script together with the extracted wiring. The gain target is 14 dB.
      - The k and delta rows on the extracted core (K of 1.32 at worst) and ``make crossings`` (1.30 at worst).
    * - D5
-     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current but moves the model's IIP3 only from -1.14 to -3.57 dBm at worst, because the third-order term falls with the gain. The iip3 row cannot see it.
+     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current, but the model's IIP3 stays between -3.79 and -2.08 dBm over the corners, against -3.96 to -2.17 dBm as designed, because the third-order term falls with the gain. The iip3 row cannot see it.
      - minor
      - It stays as a listed miss. A second mirror fault, a decade slip in the ratio (twenty reference fingers), takes M0 to 0.47 to 0.77 mA and the IIP3 to -10.2 to -14.1 dBm.
      - The mirror_dummies_strapped fault (listed miss) and the mirror_ratio_decade fault on the iip3 row, both with the layout rebuilt. ``doc/notes/model-mirror-fault.md`` has the figures of both.
@@ -221,8 +221,8 @@ Findings of the review of the drawn core
    * - W3
      - iref is bonded but has no ESD device, so a zap against vss puts about 12 V on the reference's gate.
      - major
-     - Not built yet. It comes with the HBM check, which gives iref an ESD pad.
-     - Not built yet: the hbm bench's iref zaps.
+     - iref has the RF pins' ESD pad (XESDIREF), drawn into the core and joined to the pin side of XRCAS. Without it the positive iref zap to vss lifted the pin to 1.4 kV, because the reference's only junctions sit behind XRC (``doc/runs/hbm_before_rc_clamp.txt``).
+     - The hbm_iref bench and its rows at every corner: M0's gate 2.7 V at most, and the reference's oxide 88 V at most, which the pad's own well resistance sets (``doc/notes/esd-diode-resistance.md``).
    * - W4
      - M1's gate sat on vdd, so M0's Vds followed the supply while the reference sat at Vds = Vgs. M0 drew 4.26 to 5.14 mA from 1.62 to 1.98 V at tt, and 3.92 to 5.52 mA over the corners.
      - minor
@@ -270,12 +270,12 @@ Review of the plan after the specification
      - An RC clamp of 100 to 300 ns lets go during the HBM decay, and M0's gate is driven back toward 12 V.
      - blocker
      - A time constant of 1 to 1.5 us, 1 us zap windows, a 20 us supply ramp for the start-up row and the ramp current on a row of its own.
-     - Not built yet: the hbm and powerup benches come with the HBM check. The locked startup row is listed in ``signoff/pending``.
+     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 36.8 V at tt and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
    * - P3
      - The zap list left out iref, which has no ESD, and the rf_in to rf_out pair.
      - blocker
      - An ESD pad on iref, 24 zaps, and the datasheet names the chip's pad cells for the serial test inputs.
-     - Not built yet: the hbm bench comes with the HBM check (see W3).
+     - The five hbm benches run 20 zaps at every corner, iref and rf_in against rf_out among them (see W3 and P10). The datasheet's pin table names the chip's digital pad cells as the protection of test_clk, test_data, test_load and test_rst_n.
    * - P4
      - With the gate pulled low in bypass, a 0 dBm input makes the rf_in diode to vss rectify, and the compression row fails at ff_hot.
      - blocker
@@ -286,4 +286,75 @@ Review of the plan after the specification
      - major
      - The bypass fit takes -15 and -5 dBm and checks at -10 dBm.
      - Not built yet: the model bench's bypass fit comes with the gain-step bypass mode.
+
+Second review of the plan after the specification
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - P6
+     - The board shows about 50 + j69 ohm at the pad, and in bypass M0's real term is gone, so a low-loss switch into rf_out leaves S11 near -3 dB.
+     - blocker
+     - A resistive bypass path of about 100 to 150 ohm, with the tank taken off rf_out.
+     - Not built yet: the bypass S11 and S21 rows come with the gain-step bypass mode.
+   * - P7
+     - With M0's gate biased and no current, M1 sees vdd plus the drain's swing, 2.19 V at tt at 0 dBm.
+     - blocker
+     - Hold the drain at vdd in bypass.
+     - Not built yet: the soa bench in bypass comes with the gain-step bypass mode.
+   * - P8
+     - With M1's feed left on in bypass, the iref pin would need 152 uA from a 100 uA source and M0's gate sags by 80 mV 500 ns after bypass ends.
+     - major
+     - Open the feed between the pin and XRCAS in bypass, with a gate-bias row and a fault aimed at the settle row.
+     - Not built yet: the bypass gate-bias and settle rows come with the gain-step bypass mode.
+   * - P9
+     - The plan took the kit's junctions as having no series resistance, so the gate rows could pass on diodes far too small.
+     - major
+     - The kit's models do carry a series resistance, a fixed body network of 50 ohm elements in every instance and the drain resistance, so the pad's PMOS reaches 45.6 V at 1.3 A as one instance and 13.4 V as six. The hbm decks replace the body network of every ESD device with the well or substrate resistance worked from the drawing with the kit's sheet figures, 46.7 ohm for each pad's PMOS and 83.8 ohm for its NMOS (``doc/notes/esd-diode-resistance.md``).
+     - ``make esd-diode`` (``doc/runs/esd_diode.txt``), test_hbm.py on the resistances and current groups, and the hbm benches, which print each pad's voltage at peak current (60 V up and 84 to 90 V down at the RF pins). With no cited oxide breakdown the gate rows are printed as measured and the limit stands open in ``signoff/pending``.
+   * - P10
+     - The src bonds and the vss bonds end on the same package ground, so zaps of src test the bonds alone.
+     - minor
+     - src leaves the zap list, which has 20 zaps.
+     - The hbm benches, whose zap table says so, and the fixture ``benches/kagrel_hbm.inc``.
+
+Review of the review repairs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - ``.ci/run`` took 25 min 30 s on 8 cores, set by the soa bench's two 120 ns runs and the 16 detector mismatch samples.
+     - major
+     - The longest decks were shortened before the zaps went in (``doc/runs/deck_shortening.txt``), and each issue's last CI run rewrites the time record.
+     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the last ``.ci/run``.
+   * - Q2
+     - D5 and ``signoff/pending`` gave different IIP3 figures for the strapped-dummy fault.
+     - minor
+     - D5 now gives the figures of ``signoff/pending``, from the same run.
+     - Reading.
+   * - Q3
+     - The cascode's damped gate is 8.4% and 8.1% of the added noise at tt.
+     - minor
+     - None now. It is the largest lever on the noise figure after M0 and the match.
+     - The noise row.
+   * - Q4
+     - ``make`` took 18.5 minutes on a fresh clone, 10 of them in the detector's mismatch samples.
+     - minor
+     - ``make`` runs the tt benches in one parallel ``signoff sim`` call without the samples, which ``make test`` runs.
+     - ``doc/runs/ci_time.txt``.
 

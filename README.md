@@ -33,6 +33,8 @@ Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.
 | test_rst_n | digital input | asynchronous reset to normal mode, active low |
 | vdd, vss | supply | 1.62 to 1.98 V, two bonds each |
 
+rf_in, rf_out, iref and test_pin each have a dual-diode ESD pad, and the supply has an RC-triggered clamp beside the grounded-gate clamp. The serial test inputs have no ESD device in the macro and must enter through the chip's digital pad cells.
+
 The test mode is a 4-bit word sent MSB first on four rising test_clk edges with test_load low, then loaded by one rising edge with test_load high. The words are 1000 (normal, test pin at vss), 1001 (bias monitor, vb on the test pin) and 1010 (detector, det_out on the test pin). Code 11, a word without the key 10, and test_rst_n all give normal mode.
 
 ## Operating conditions
@@ -53,30 +55,34 @@ The bond coupling is the mutual inductance of two equal parallel straight filame
 
 ## Results
 
-The core (kagrel_lna, kagrel_bias, the ESD pads at rf_in and rf_out, and the supply clamp) is drawn in Magic and every transistor row runs on its extraction, with capacitance only and the lumped coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are still schematics in these runs, and the ESD pad and clamp rows measure the schematic cells alone. signoff labels any run that holds a schematic part "on the schematic", so its table says so for every row. The IIP3 row comes from the Verilog-A model, fitted at each corner to transistor runs of the whole macro. The controller's RTL runs in ngspice through d_cosim in the testmode and function benches.
+The core (kagrel_lna, kagrel_bias, the ESD pads at rf_in, rf_out and iref, and the two supply clamps) is drawn in Magic and every transistor row runs on its extraction, with capacitance only and the lumped coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are still schematics in these runs, and the ESD pad and clamp rows measure the schematic cells alone. signoff labels any run that holds a schematic part "on the schematic", so its table says so for every row. The IIP3 row comes from the Verilog-A model, fitted at each corner to transistor runs of the whole macro. The controller's RTL runs in ngspice through d_cosim in the testmode and function benches.
 
-The figures are from `signoff run signoff/kagrel.toml` and `signoff run signoff/kagrel_core.toml` of 2026-12-24 (`make test`, on the design of the review repairs). Worst is the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
+The corner figures are from `make characteristics` of 2026-12-24 (`doc/runs/characteristics.csv`), on the design with the HBM check's clamp and iref pad, and the mismatch figures from `signoff run signoff/kagrel.toml` of the same day's `.ci/run`. Worst is the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst (corner) | Mismatch worst |
 |---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.73 dB | 12.90 dB (ss_hot) | 13.62 dB |
+| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.74 dB | 12.91 dB (ss_hot) | 13.62 dB |
 | Noise figure at 2.44 GHz | at most 4.5 dB | 2.18 dB | 2.67 dB (ss_hot) | 2.20 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -16.0 dB | -12.5 dB (ss_cold) | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.34 | 1.32 (ff_hot) | |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.9 dB | -12.5 dB (ss_cold) | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.34 | 1.26 (ss_cold) | |
 | abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.989 | 0.991 (ss_hot) | |
-| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 88.7 mV (ss_hot) | 107 mV |
-| Detector filter corner at the test pin (project row) | at least 20 MHz | 42.8 MHz | 34.8 MHz (ss_hot) | |
+| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 89.0 mV (ss_hot) | 107 mV |
+| Detector filter corner at the test pin (project row) | at least 20 MHz | 42.9 MHz | 34.9 MHz (ss_hot) | |
 | Supply power, worst mode | at most 15 mW | 9.00 mW | | |
-| Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.93 dB | 13.16 dB (ss_hot) | |
+| Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.94 dB | 13.17 dB (ss_hot) | |
 | Bias monitor against M0's gate (project row) | at most 20 mV | 2.54 mV | 7.13 mV (ss_cold) | |
 | M0's current change when the bias is read (project row) | at most 0.5% | 0.005% | 0.13% (ff_cold) | |
 | Highest device voltage at -10 dBm (project row) | at most 1.98 V | 1.86 V | 2.058 V (ff_cold), unmet | |
 | ESD pad capacitance at 0.8 V, schematic pad (project row) | at least 90 fF | 121 fF | 104 fF (ff_cold) | |
-| Supply clamp capacitance and leakage, schematic clamp | measured | 92.5 fF, 0.02 nA | 0.91 nA (ff_hot) | |
-| IIP3, model from 2.439 and 2.441 GHz tones | at least -10 dBm | -3.24 dBm | -3.96 dBm (ff_hot) | |
-| Model gain against transistors at 2.44 GHz | within 1 dB | 0.005 dB | 0.010 dB (ff_cold) | |
+| Grounded-gate clamp capacitance and leakage, schematic clamp | measured | 264 fF, 0.02 nA | 1.10 nA (ff_hot) | |
+| IIP3, model from 2.439 and 2.441 GHz tones | at least -10 dBm | -3.14 dBm | -3.89 dBm (ff_hot) | |
+| Model gain against transistors at 2.44 GHz | within 1 dB | 0.005 dB | 0.011 dB (ff_cold) | |
 | Test-pin readings against the loaded mode | no errors | 0 | 0 | |
-| Supply clamp current after power-up (locked start-up row) | at most 10 uA | not built | | |
+| Supply clamp current after power-up (locked start-up row) | at most 10 uA | 0.0004 uA | 0.038 uA (ff_hot) | |
+| Supply current during the power-up ramp above the settled current (project row) | at most 2 mA | 0.025 mA | 0.027 mA (ff_cold) | |
+| RC-triggered clamp leakage at 1.98 V, schematic clamp (project row) | at most 5 uA | 0.0009 uA | 0.039 uA (ff_hot) | |
+| vdd to vss over the 2 kV vdd zaps (project row) | at most 9.36 V | 2.36 V | 2.46 V (ss_hot) | |
+| M0's gate over the 2 kV zaps of rf_in, other pins | measured | 88.1 V, 2.7 V | 89.8 V, 2.7 V | |
 | Controller bench, failed checks | none | 0 | | |
 | Controller reset test, unknown outputs | none | 0 | | |
 | Controller flow, routing violations | none | 0 | | |
@@ -86,26 +92,28 @@ The stretch rows (S11 of -12 dB and NF of 3.5 dB at every corner) are met. The c
 
 M0 draws 4.60 mA at tt and 4.53 to 4.70 mA over the corners (the sparam bench's m0_id_ma), and `make supply-sweep` moves it by 1.4% from 1.62 to 1.98 V (`doc/runs/supply_sweep.txt`). NF at tt is 0.14 dB above the 2.04 dB of the design before the review repairs. The replica bias bought most of it, because M0 now runs at 0.40 V of Vds where it had 0.89 V, and the coupled source bonds and the wiring order in the sizing script the rest.
 
+The hbm benches zap the unpowered macro in its package at 2 kV (JS-001: 100 pF, 1.5 kohm, 7.5 uH), every bonded signal pin against vss and vdd, vdd against vss and rf_in against rf_out, in both polarities, 20 zaps at every corner. The PDK's models give the grounded-gate clamp no snapback, so an RC-triggered clamp (a 1.17 us timer driving 2400 um of NMOS across the supply) stands beside it and holds vdd to 2.46 V at worst. Each ESD diode carries the well or substrate resistance of its drawing in place of the models' fixed body network (`doc/notes/esd-diode-resistance.md`). The datasheet's ESD section has every zap's figures. A supply ramp of 20 us leaves 0.038 uA in the clamps 5 us after its end at worst (the locked start-up row).
+
 The open items, with their reasons, are listed in `signoff/pending`:
 
 - The device-voltage row misses at ff_cold (2.058 V) and ff_hot (2.045 V). The devices that set it sit on the test pin or across the rails, and at -10 dBm they see the 1.98 V supply plus the rails' RF motion (ff_cold waveforms of `signoff sim signoff/kagrel.toml soa --corner ff_cold --samples 0`). The detector's own devices stay at 1.52 V or below. Three recorded attempts (`doc/runs/soa_attempt_*.txt`) reached 2.051 V at best, and the row lists them as out of reach.
-- The locked start-up row is not built yet. Its power-up bench comes with the HBM check.
+- The HBM gate rows have no limit, because no gate-oxide breakdown figure of the kit's 1.8 V devices was found. At 2 kV the rf_in pad's own diodes, with their well resistance worked from the drawing, put up to 89.8 V on M0's gate, and the reference on iref sees 88.4 V (`doc/notes/esd-diode-resistance.md`). The zaps of the other pins keep M0's gate at 2.7 V or less.
 - Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.8 dBm at worst. A decade slip in the same mirror ratio is caught by the iip3 row.
 
-Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/`, and every row they run holds there (S21 13.06 dB, NF 2.71 dB, K 1.30 and a detector corner of 41.9 MHz at worst over the crossings, and M0 from 4.38 to 5.22 mA over the mismatch samples).
+Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/`, and every row they run holds there (S21 13.07 dB, NF 2.70 dB, K 1.26 and a detector corner of 41.9 MHz at worst over the crossings, rerun on the design with the HBM check's clamp and iref pad, and M0 from 4.38 to 5.22 mA over the mismatch samples of the design before them).
 
 ## Drawn core
 
-`layout/kagrel_core.tcl` draws the core from the kit's Magic device generators with explicit placement and wires. M0 and M1 share their mid diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The replica of M1 sits in a ring of its own just above the reference, and the cascode's feed from iref runs across the top on metal 3. The ESD pads sit at the left (rf_in) and right (rf_out) edges, each PMOS in an n-well ring, and the clamp lies along the rails. The decoupling and snubber capacitors fill the lower part. `doc/notes/layout-core.md` has the arrangement and the generator traps.
+`layout/kagrel_core.tcl` draws the core from the kit's Magic device generators with explicit placement and wires. M0 and M1 share their mid diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The replica of M1 sits in a ring of its own just above the reference, and the cascode's feed from iref runs across the top on metal 3. The ESD pads sit at the left (rf_in) and right (rf_out) edges, each PMOS in an n-well ring, and the iref pad sits on the rails beside the rf_in pad. Both supply clamps lie in a band under the rails, the RC-triggered clamp's NMOS in one row of 200 fingers with its timer and trigger beside it, and the grounded-gate clamp in ballasted fingers like the pads. The decoupling and snubber capacitors fill the lower part. `doc/notes/layout-core.md` has the arrangement and the generator traps.
 
 | Figure | Value |
 |---|---|
-| Size | 197.2 um by 200.2 um |
-| Area (bounding box) | 39,466 um2 |
+| Size | 197.2 um by 231.8 um |
+| Area (bounding box) | 45,696 um2 |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS | match |
-| Extracted wiring capacitance | 2,606 fF, of which 1,225 fF between vdd and vss |
-| core_s21, core alone in the fixture | 13.78 dB at tt, 12.95 dB at worst (ss_hot) |
+| Extracted wiring capacitance | 3,731 fF, of which 1,983 fF between vdd and vss |
+| core_s21, core alone in the fixture | 13.79 dB at tt, 12.96 dB at worst (ss_hot) |
 
 These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, which ends SIGNOFF PASS. The planted fault layout_dropped_contact, a missing via2 between M0's source and Cex's bottom plate, fails its LVS.
 
@@ -115,22 +123,26 @@ These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, w
 
 - The noise figure leaves out ESD substrate coupling, which extraction does not model.
 - M0's gate resistance (1.72 ohm for 90 fingers of 3 um fed from both ends) is absent from the kit's models and from a capacitance-only extraction. It stands as a resistor in the package fixture ahead of the core's gate port, so it also carries Cex's current, which overstates its noise. `make gate-noise` puts its share of NF at 0.28 dB at tt on the schematic core. In the drawing each finger is contacted at one end and reaches the other end's contact through the poly bar that joins the fingers, which the 1.72 ohm does not count.
+- The PDK's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp's share of a positive zap is not simulated, and the ESD diodes' series resistance is worked from the drawing by sheet resistance, which leaves out conductivity modulation, so the HBM pad voltages are an upper bound.
 - Only the bonds of one net are coupled (the source pair and each supply pair). Bonds of different nets, such as the gate bond beside a source bond, are left uncoupled until the pad order is fixed.
 - The sizing script centres the match with the extracted wiring but with M0 and M1 as single nf = 90 instances. The extraction splits them into fingers, which the kit's models give about 8% less gm, so the S11 dip sits at 2.42 GHz at tt. With the tap matched, the tank's loaded Q is about 1.4, so S21 is nearly flat and falls by about 0.35 dB across the band.
 
 ## Commands
 
 ```
-make          # sizing script, layout, controller, model, then every bench at tt with its figures
+make          # sizing script, layout, controller, model, then the tt benches with their figures
 make layout   # kagrel_core from layout/kagrel_core.tcl into build/layout
 make rtl      # the controller's register logic for d_cosim, into build/rtl
 make model    # the Verilog-A model compiled by OpenVAF into build/model
 make logic    # the controller's self-checking bench and reset test in Icarus
 make flow     # the controller through the stock OpenROAD flow for sky130hd
 make test     # pytest, then signoff run on each configuration in signoff/
+make ci-time  # wall times of the last make test, whole and per bench, into doc/runs/ci_time.txt
 ```
 
-`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, the supply sweep of M0's current, mismatch and crossings), and `make layout-plot` redraws the layout picture. The datasheet's records come from `make characteristics` (every row's bench at the five corners) and `make curves` (the swept S-parameters, noise figure and detector level), and `make plots` draws its curves from them. `.ci/run` installs what it needs and calls `make test`.
+`make` runs the benches of TT_BENCHES in one signoff sim at tt without the mismatch samples, JOBS at a time (every core by default), into `build/benches`. The samples run in `make test`, which stamps its start and end in `build/ci_time`. `make ci-time` reads those stamps and the run folders that signoff run leaves in `build/signoff`, and fails if any of them is missing or unreadable.
+
+`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, the supply sweep of M0's current, mismatch, crossings, the pad PMOS at ESD currents and the positive zaps of every pin to vss), and `make layout-plot` redraws the layout picture. The datasheet's records come from `make characteristics` (every row's bench at the five corners, with each zap's figures in `doc/runs/characteristics_hbm.txt`) and `make curves` (the swept S-parameters, noise figure and detector level), and `make plots` draws its curves from them. `.ci/run` installs what it needs and calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, tclsh, Magic, netgen, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. `make plots` also needs matplotlib, which CI does not use. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

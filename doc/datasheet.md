@@ -89,28 +89,32 @@ Every figure below comes from `make characteristics` of 2026-12-24, which runs `
 | ff_cold | ff | 1.98 V | -40 C | low |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-The source column says where each figure comes from. Extracted core means the drawn core (kagrel_lna, kagrel_bias, the ESD pads at rf_in and rf_out and the supply clamp) from its layout extraction, with capacitance only and with the coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are schematics in those runs, with estimated wire loads. Model means the Verilog-A model with its coefficients fitted at that corner.
+The source column says where each figure comes from. Extracted core means the drawn core (kagrel_lna, kagrel_bias, the ESD pads at rf_in, rf_out and iref and the two supply clamps) from its layout extraction, with capacitance only and with the coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are schematics in those runs, with estimated wire loads. Model means the Verilog-A model with its coefficients fitted at that corner.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Source |
 |---|---|---|---|---|---|---|
-| S21 | lowest across 2.40 to 2.48 GHz | 12.90 | 13.73 | 14.39 | at least 10 dB | extracted core |
-| Noise figure | 2.44 GHz, 50 ohm source at 290 K | 1.68 | 2.18 | 2.67 | at most 4.5 dB | extracted core |
-| S11 | highest across 2.40 to 2.48 GHz | -16.00 | -16.00 | -12.50 | at most -8 dB | extracted core |
-| Rollett K | lowest from 0.1 to 10 GHz | 1.32 | 1.34 | 1.38 | above 1 | extracted core |
+| S21 | lowest across 2.40 to 2.48 GHz | 12.91 | 13.74 | 14.40 | at least 10 dB | extracted core |
+| Noise figure | 2.44 GHz, 50 ohm source at 290 K | 1.67 | 2.18 | 2.67 | at most 4.5 dB | extracted core |
+| S11 | highest across 2.40 to 2.48 GHz | -15.93 | -15.93 | -12.46 | at most -8 dB | extracted core |
+| Rollett K | lowest from 0.1 to 10 GHz | 1.26 | 1.34 | 1.38 | above 1 | extracted core |
 | abs(Delta) | highest from 0.1 to 10 GHz | 0.988 | 0.989 | 0.991 | at most 1 | extracted core |
-| IIP3 | two tones at 2.439 and 2.441 GHz | -3.96 | -3.24 | -2.17 | at least -10 dBm | model |
-| Model gain against transistors | magnitude of the difference at 2.44 GHz | 0.005 | 0.005 | 0.010 | at most 1 dB | model and extracted core |
-| Transient gain of the whole macro | -30 dBm at 2.44 GHz, after the controller's reset | 13.16 | 13.93 | 14.48 | at least 10 dB | extracted core |
+| IIP3 | two tones at 2.439 and 2.441 GHz | -3.89 | -3.14 | -2.07 | at least -10 dBm | model |
+| Model gain against transistors | magnitude of the difference at 2.44 GHz | 0.005 | 0.005 | 0.011 | at most 1 dB | model and extracted core |
+| Transient gain of the whole macro | -30 dBm at 2.44 GHz, after the controller's reset | 13.17 | 13.94 | 14.49 | at least 10 dB | extracted core |
 | Supply power | detector mode, the highest of the three | | 9.00 | | at most 15 mW at tt | extracted core |
-| Detector rise | test pin, tone from -30 to -20 dBm | 88.7 | 109.8 | 138.2 | at least 20 mV | extracted core |
-| Detector filter corner | at the test pin with 5 pF, lower of rising and falling steps | 34.8 | 42.8 | 65.1 | at least 20 MHz | extracted core |
+| Detector rise | test pin, tone from -30 to -20 dBm | 89.0 | 110.0 | 138.8 | at least 20 mV | extracted core |
+| Detector filter corner | at the test pin with 5 pF, lower of rising and falling steps | 34.9 | 42.9 | 65.1 | at least 20 MHz | extracted core |
 | Bias monitor error | test pin against M0's DC gate voltage, 1 Mohm meter | 2.12 | 2.54 | 7.13 | at most 20 mV | extracted core |
 | M0's current change when the bias is read | against normal mode, 1 Mohm meter | 0.005 | 0.005 | 0.13 | at most 0.5% | extracted core |
 | Highest device voltage | Vgs, Vgd or Vds of any MOS, -10 dBm tone, normal and detector mode | 1.67 | 1.86 | 2.058 | at most 1.98 V, unmet at ff_cold and ff_hot | extracted core |
 | Test-mode errors | each mode loaded by the controller, read at the test pin | 0 | 0 | 0 | none | extracted core, controller RTL |
 | ESD pad capacitance | at 0.8 V | 104 | 121 | 138 | at least 90 fF | schematic pad |
-| Supply clamp capacitance | at 2.44 GHz | 85.5 | 92.5 | 99.7 | none | schematic clamp |
-| Supply clamp leakage | at vdd | 0.002 | 0.022 | 0.91 | none | schematic clamp |
+| Grounded-gate clamp capacitance | at 2.44 GHz | 223 | 264 | 304 | none | schematic clamp |
+| Grounded-gate clamp leakage | at vdd | 0.002 | 0.023 | 1.10 | none (nA) | schematic clamp |
+| RC-triggered clamp leakage | at 1.98 V, timer settled | 0.00001 | 0.0009 | 0.039 | at most 5 uA | schematic clamp |
+| Supply clamp current after power-up | 5 us after a 20 us ramp to the corner's supply | 0.0004 | 0.0004 | 0.038 | at most 10 uA | extracted core |
+| Supply current during the ramp above the settled current | 20 us ramp | 0.024 | 0.025 | 0.027 | at most 2 mA | extracted core |
+| vdd to vss over the 2 kV vdd zaps | unpowered, both polarities | 2.27 | 2.36 | 2.46 | at most 9.36 V | extracted core |
 
 Supply power is bounded at the typical corner only. At tt it is 8.57 mW in normal mode, 8.56 mW in bias-monitor mode and 9.00 mW in detector mode, with 4.76 mA from vdd in normal mode. M0 draws 4.60 mA at tt and 4.53 to 4.70 mA over the corners. The stretch goals (S11 of at most -12 dB and a noise figure of at most 3.5 dB at every corner) are met.
 
@@ -157,6 +161,46 @@ The controller is synthesised, placed and routed to sky130_fd_sc_hd by the stock
 | Setup slack | 4.811 ns | 20 ns test_clk, 5% derate, worst of ss -40 C 1.60 V and ff -40 C 1.95 V |
 | Hold slack | 0.305 ns | the same |
 
+## ESD protection
+
+Each bonded signal pin has a dual-diode pad, the drain junctions of an off NMOS to vss and an off PMOS to vdd, 48 um each in six ballasted fingers. The supply has two clamps. The grounded-gate NMOS clamp (200 um) is the one the specification judges on capacitance and leakage. The RC-triggered clamp beside it carries a discharge, because the PDK's models give the grounded-gate clamp no snapback. Its timer (650 kohm into 1.9 pF, 1.17 us at tt and 0.89 to 1.50 us over the corners) holds a 2400 um NMOS on for the whole decay of a discharge, and three inverters drive its gate.
+
+| Pin | Protection in the macro |
+|---|---|
+| rf_in, rf_out, iref, test_pin | dual-diode pad, to vdd and to vss |
+| vdd, vss | RC-triggered clamp and grounded-gate clamp |
+| src | none, its bonds end on the package ground with the vss bonds |
+| test_clk, test_data, test_load, test_rst_n | none, they must enter through the chip's digital pad cells, whose own protection serves them |
+
+The hbm benches zap the unpowered macro in its package with the JS-001 human-body network (100 pF charged to 2 kV, 1.5 kohm and 7.5 uH), over a 1 us window. The zapped pin takes the network, the named pin is grounded and every other pin floats. The table gives the worst of the five corners for each zap, from the run of `make characteristics` (`doc/runs/characteristics_hbm.txt`). The highest other gate oxide is over every MOS but M0 and the pad devices, and includes the reference and its replica on iref, the mux and detector devices, and both clamps. The pad voltage is the zapped pin's die pad against the grounded pin's at the peak current.
+
+| Zap | M0 gate to source | Highest other gate oxide | vdd to vss | Pad at peak current | Peak current |
+|---|---|---|---|---|---|
+| rf_in_pos_vss | 60.94 V | 2.3 V | 2.34 V | 60.9 V | 1.19 A |
+| rf_in_neg_vss | 89.84 V | 24.2 V | 0.17 V | 89.8 V | 1.17 A |
+| rf_in_pos_vdd | 58.72 V | 4.1 V | 0.62 V | 59.0 V | 1.19 A |
+| rf_in_neg_vdd | 89.72 V | 24.8 V | 2.35 V | 91.8 V | 1.17 A |
+| rf_out_pos_vss | 0.27 V | 2.4 V | 2.38 V | 60.9 V | 1.19 A |
+| rf_out_neg_vss | 0.23 V | 0.8 V | 0.77 V | 89.6 V | 1.18 A |
+| rf_out_pos_vdd | 0.18 V | 0.7 V | 0.67 V | 58.7 V | 1.19 A |
+| rf_out_neg_vdd | 0.50 V | 2.4 V | 2.37 V | 91.5 V | 1.18 A |
+| test_pos_vss | 2.61 V | 28.3 V | 2.38 V | 28.3 V | 1.21 A |
+| test_neg_vss | 0.52 V | 12.2 V | 0.68 V | 12.6 V | 1.22 A |
+| test_pos_vdd | 0.90 V | 27.2 V | 0.34 V | 27.5 V | 1.21 A |
+| test_neg_vdd | 0.52 V | 14.7 V | 2.36 V | 14.7 V | 1.22 A |
+| iref_pos_vss | 2.73 V | 60.2 V | 2.38 V | 60.2 V | 1.19 A |
+| iref_neg_vss | 0.55 V | 88.4 V | 0.23 V | 88.4 V | 1.18 A |
+| iref_pos_vdd | 0.75 V | 57.8 V | 0.68 V | 58.4 V | 1.19 A |
+| iref_neg_vdd | 0.54 V | 88.3 V | 2.38 V | 90.3 V | 1.17 A |
+| vdd_pos_vss | 0.27 V | 2.4 V | 2.38 V | 2.1 V | 1.23 A |
+| vdd_neg_vss | 1.15 V | 2.5 V | 2.46 V | 2.5 V | 1.23 A |
+| rf_in_pos_rf_out | 58.20 V | 3.6 V | 2.32 V | 144.8 V | 1.14 A |
+| rf_in_neg_rf_out | 87.28 V | 24.3 V | 2.34 V | 145.5 V | 1.14 A |
+
+M0's gate follows rf_in, so it sees the rf_in pad's own drop, 47 ohm up to vdd and 84 ohm down to vss by the working of `doc/notes/esd-diode-resistance.md`. The other pins' zaps keep it below 2.8 V, because the RC-triggered clamp holds vdd to 2.46 V or less. No gate-oxide breakdown figure for the PDK's 1.8 V devices was found in its documentation, so the gate figures carry no limit.
+
+The clamps' leakage, the power-up figures and the vdd row are in the table of electrical characteristics. The limit on vdd is the grounded-gate clamp's drain breakdown in the PDK's nfet_01v8 model (bvs of 11.7 V) less 20%, so that the RC-triggered clamp carries the whole discharge.
+
 ## Model
 
 `model/kagrel_lna.va` is a 50 ohm two-port for system simulation, compiled with OpenVAF. Its output into a matched load is a1·v + a3·v³ of the input voltage v, and a white noise current at the input gives the fitted noise figure against a 50 ohm source at 290 K.
@@ -172,17 +216,17 @@ The model bench (`signoff sim signoff/kagrel.toml model`) fits the model at each
 
 | Corner | a1 (V/V) | a3 (1/V²) | G3 from G1 | nf_db | M0 current | Transistor gain at 2.44 GHz | Model gain at 2.44 GHz | IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.980 | -140.5 | 169.4 deg | 2.18 dB | 4.60 mA | 13.95 dB | 13.94 dB | -3.24 dBm |
-| ss_hot | 4.561 | -119.8 | 173.5 deg | 2.67 dB | 4.53 mA | 13.19 dB | 13.18 dB | -2.93 dBm |
-| ss_cold | 5.017 | -110.7 | 165.0 deg | 1.72 dB | 4.53 mA | 14.02 dB | 14.01 dB | -2.17 dBm |
-| ff_cold | 5.307 | -148.5 | 170.1 deg | 1.68 dB | 4.70 mA | 14.51 dB | 14.50 dB | -3.20 dBm |
-| ff_hot | 4.873 | -162.1 | 174.3 deg | 2.58 dB | 4.68 mA | 13.77 dB | 13.76 dB | -3.96 dBm |
+| tt | 4.986 | -137.4 | 169.4 deg | 2.18 dB | 4.60 mA | 13.96 dB | 13.95 dB | -3.14 dBm |
+| ss_hot | 4.566 | -119.7 | 174.3 deg | 2.67 dB | 4.53 mA | 13.20 dB | 13.19 dB | -2.92 dBm |
+| ss_cold | 5.022 | -108.2 | 164.3 deg | 1.72 dB | 4.53 mA | 14.03 dB | 14.02 dB | -2.07 dBm |
+| ff_cold | 5.313 | -138.9 | 168.5 deg | 1.67 dB | 4.70 mA | 14.52 dB | 14.51 dB | -2.91 dBm |
+| ff_hot | 4.880 | -159.7 | 175.3 deg | 2.58 dB | 4.68 mA | 13.78 dB | 13.77 dB | -3.89 dBm |
 
-At -30 dBm the fit misses the transistors' gain by 0.03 to 0.13 of the third-order term there, against the bench's tolerance of 0.3. The two-tone run drives the model 30 dB below its fitted IIP3 and reads the third-order products at 2.437 and 2.443 GHz from its spectrum.
+At -30 dBm the fit misses the transistors' gain by 0.02 to 0.09 of the third-order term there, against the bench's tolerance of 0.3. The two-tone run drives the model 30 dB below its fitted IIP3 and reads the third-order products at 2.437 and 2.443 GHz from its spectrum.
 
 ## Layout
 
-The core is drawn in Magic from the kit's device generators and measures 197.2 um by 200.2 um (39,466 um² bounding box). It passes the KLayout and Magic DRC decks with no errors and matches its schematic in LVS (`signoff run signoff/kagrel_core.toml` of `make test`, 2026-12-24). M0 and M1 share their middle diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The replica of M1 sits in a ring of its own above the reference. The ESD pads sit at the left (rf_in) and right (rf_out) edges. The detector, test mux, test-pin pad and controller are not drawn yet.
+The core is drawn in Magic from the kit's device generators and measures 197.2 um by 231.8 um (45,696 um² bounding box). It passes the KLayout and Magic DRC decks with no errors and matches its schematic in LVS (`signoff run signoff/kagrel_core.toml` of `make test`, 2026-12-24). M0 and M1 share their middle diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The replica of M1 sits in a ring of its own above the reference. The ESD pads sit at the left (rf_in) and right (rf_out) edges, the iref pad on the rails beside the rf_in pad, and both supply clamps in a band under the rails. The detector, test mux, test-pin pad and controller are not drawn yet.
 
 ![Layout of kagrel_core](kagrel_core_layout.png)
 
@@ -193,4 +237,7 @@ The core is drawn in Magic from the kit's device generators and measures 197.2 u
 - The sizing script centres the match with M0 and M1 as single nf = 90 devices. The extraction splits them into fingers, which the PDK's models give about 8% less gm, so the S11 dip sits at 2.42 GHz at tt rather than at 2.44 GHz.
 - IIP3 comes from the model, fitted to transistor runs at each corner, not from a two-tone transistor run.
 - At -10 dBm and a 1.98 V supply, the devices on the test pin and across the rails see up to 2.058 V, because the rails carry RF ripple on top of the supply. The highest device voltage row is unmet at the fast corners for that reason.
+- The PDK's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp never snaps back in simulation, and its share of a positive zap is not simulated. The RC-triggered clamp carries the discharge in every run.
+- The ESD diodes' series resistance is worked from the drawn geometry with the PDK's well sheet figures (`doc/notes/esd-diode-resistance.md`). It replaces the models' own fixed body network in the ESD devices only, and it leaves out conductivity modulation and the PMOS's vertical bipolar, so the pad voltages are an upper bound. The mux and detector devices on the pins keep the models' network.
+- No gate-oxide breakdown figure of the PDK's 1.8 V devices was found, so the HBM gate figures are printed without a limit. At 2 kV the rf_in pad's own drop reaches M0's gate (90 V at worst by the working above), and a pad that holds it within a few volts needs about twice the pad capacitance that the input match absorbs today.
 - Only the bonds of one net are coupled in the fixture. The coupling between bonds of different nets (the gate bond beside a source bond, vdd beside vss) is not modelled until the pad order is fixed.
