@@ -112,7 +112,7 @@ Findings from the design work
      - 400 ohm in series with the cascode bypass, carried by the sizing script together with the extracted wiring. The gain target is 14 dB.
      - The k and delta rows on the extracted core (K of 1.32 at worst) and ``make crossings`` (1.30 at worst).
    * - D5
-     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current, but the model's IIP3 stays between -3.79 and -2.08 dBm over the corners, against -3.96 to -2.17 dBm as designed, because the third-order term falls with the gain. The iip3 row cannot see it.
+     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current, but the model's IIP3 stays between -3.40 and -1.86 dBm over the corners, against -3.89 to -2.07 dBm as designed (the fault's run in the ``signoff run`` of the HBM check's ``.ci/run``, and ``make characteristics``), because the third-order term falls with the gain. The iip3 row cannot see it.
      - minor
      - It stays as a listed miss. A second mirror fault, a decade slip in the ratio (twenty reference fingers), takes M0 to 0.47 to 0.77 mA and the IIP3 to -10.2 to -14.1 dBm.
      - The mirror_dummies_strapped fault (listed miss) and the mirror_ratio_decade fault on the iip3 row, both with the layout rebuilt. ``doc/notes/model-mirror-fault.md`` has the figures of both.
@@ -270,7 +270,7 @@ Review of the plan after the specification
      - An RC clamp of 100 to 300 ns lets go during the HBM decay, and M0's gate is driven back toward 12 V.
      - blocker
      - A time constant of 1 to 1.5 us, 1 us zap windows, a 20 us supply ramp for the start-up row and the ramp current on a row of its own.
-     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 36.8 V at tt and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
+     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 26.3 to 45.9 V over the corners and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
    * - P3
      - The zap list left out iref, which has no ESD, and the rf_in to rf_out pair.
      - blocker
@@ -341,7 +341,7 @@ Review of the review repairs
      - ``.ci/run`` took 25 min 30 s on 8 cores, set by the soa bench's two 120 ns runs and the 16 detector mismatch samples.
      - major
      - The longest decks were shortened before the zaps went in (``doc/runs/deck_shortening.txt``), and each issue's last CI run rewrites the time record.
-     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the last ``.ci/run``.
+     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the HBM check's last ``.ci/run`` on a clean clone: ``make test`` took 1367 s (22.8 min) on 8 cores with the 20 zaps in, spec 904 s and faults 354 s, against 1153 s and 268 s before. The soa bench's five runs now take 415 s summed.
    * - Q2
      - D5 and ``signoff/pending`` gave different IIP3 figures for the strapped-dummy fault.
      - minor
@@ -356,5 +356,5 @@ Review of the review repairs
      - ``make`` took 18.5 minutes on a fresh clone, 10 of them in the detector's mismatch samples.
      - minor
      - ``make`` runs the tt benches in one parallel ``signoff sim`` call without the samples, which ``make test`` runs.
-     - ``doc/runs/ci_time.txt``.
+     - The Makefile's ``benches`` target. ``make`` on a fresh clone with JOBS=3 took 86 s when the change was made (the longest tt bench, detector_corner, 49 s). That run is not kept in ``doc/runs``.
 

@@ -61,12 +61,12 @@ The corner figures are from `make characteristics` of 2026-12-24 (`doc/runs/char
 
 | Row | Limit | tt | Worst (corner) | Mismatch worst |
 |---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.74 dB | 12.91 dB (ss_hot) | 13.62 dB |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 2.18 dB | 2.67 dB (ss_hot) | 2.20 dB |
+| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.74 dB | 12.91 dB (ss_hot) | 13.55 dB |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.18 dB | 2.67 dB (ss_hot) | 2.22 dB |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -15.9 dB | -12.5 dB (ss_cold) | |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.34 | 1.26 (ss_cold) | |
 | abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.989 | 0.991 (ss_hot) | |
-| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 89.0 mV (ss_hot) | 107 mV |
+| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 89.0 mV (ss_hot) | 106 mV |
 | Detector filter corner at the test pin (project row) | at least 20 MHz | 42.9 MHz | 34.9 MHz (ss_hot) | |
 | Supply power, worst mode | at most 15 mW | 9.00 mW | | |
 | Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.94 dB | 13.17 dB (ss_hot) | |
@@ -98,7 +98,7 @@ The open items, with their reasons, are listed in `signoff/pending`:
 
 - The device-voltage row misses at ff_cold (2.058 V) and ff_hot (2.045 V). The devices that set it sit on the test pin or across the rails, and at -10 dBm they see the 1.98 V supply plus the rails' RF motion (ff_cold waveforms of `signoff sim signoff/kagrel.toml soa --corner ff_cold --samples 0`). The detector's own devices stay at 1.52 V or below. Three recorded attempts (`doc/runs/soa_attempt_*.txt`) reached 2.051 V at best, and the row lists them as out of reach.
 - The HBM gate rows have no limit, because no gate-oxide breakdown figure of the kit's 1.8 V devices was found. At 2 kV the rf_in pad's own diodes, with their well resistance worked from the drawing, put up to 89.8 V on M0's gate, and the reference on iref sees 88.4 V (`doc/notes/esd-diode-resistance.md`). The zaps of the other pins keep M0's gate at 2.7 V or less.
-- Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.8 dBm at worst. A decade slip in the same mirror ratio is caught by the iip3 row.
+- Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.4 dBm at worst. A planted RC-timer fault, the timer capacitor on vdd, leaves the RC-triggered clamp off and is caught by the vdd row of the supply zaps (26 to 46 V against 9.36 V). A decade slip in the same mirror ratio is caught by the iip3 row.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/`, and every row they run holds there (S21 13.07 dB, NF 2.70 dB, K 1.26 and a detector corner of 41.9 MHz at worst over the crossings, rerun on the design with the HBM check's clamp and iref pad, and M0 from 4.38 to 5.22 mA over the mismatch samples of the design before them).
 
