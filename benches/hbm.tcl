@@ -180,7 +180,8 @@ proc hbm::control_text {run_dir group} {
         lappend names [spice_name $path $model]
         lappend ohms [format %.6g $value]
     }
-    set saves [concat [wave_nets $devices] i(lhbm)]
+    variable pins
+    set saves [concat [wave_nets $devices] $pins i(lhbm)]
     dict for {key entry} [groups $esd] {
         lassign $entry name side
         lappend saves {*}[current_vectors $name $side]
@@ -276,14 +277,16 @@ proc hbm::oxide_peak {devices waves} {
 }
 
 # Figures of one zap from its waveform file, as a list of name value, and the device that
-# sets its oxide figure
+# sets its oxide figure. Every pad is read against the ground pin at the peak current, and
+# pad_v is the zapped one's magnitude.
 proc hbm::zap_figures {run_dir zap devices groups} {
     variable pin_nets
+    variable pins
     lassign $zap name zapped ground
     set zapped_net [dict get $pin_nets $zapped]
     set ground_net [dict get $pin_nets $ground]
 
-    set needed [concat [wave_nets $devices] $zapped_net $ground_net i(lhbm)]
+    set needed [concat [wave_nets $devices] $pins $ground_net i(lhbm)]
     dict for {key entry} $groups {
         lassign $entry vector side
         lappend needed {*}[current_vectors $vector $side]
@@ -302,13 +305,17 @@ proc hbm::zap_figures {run_dir zap devices groups} {
     }
     set pad [lindex [difference $waves $zapped_net $ground_net] $peak_index]
     lassign [oxide_peak $devices $waves] oxide worst
+    set pads {}
+    foreach net [list {*}$pins vdd] {
+        lappend pads ${name}_${net}_at_peak_v [lindex [difference $waves $net $ground_net] $peak_index]
+    }
 
     set figures [list \
         ${name}_m0_gate_v [peak_of [difference $waves gate src]] \
         ${name}_oxide_v $oxide \
         ${name}_vdd_v [peak_of [difference $waves vdd vss]] \
         ${name}_pad_v [expr {abs($pad)}] \
-        ${name}_peak_a $peak_current]
+        ${name}_peak_a $peak_current {*}$pads]
     dict for {key entry} $groups {
         lassign $entry vector side scale
         lassign [current_vectors $vector $side] channel junction

@@ -1,7 +1,7 @@
 .subckt kagrel_rc_clamp vdd vss
 
 * TIMER
-* About 650 kohm into 1.9 pF, 1.17 us at tt and 0.89 to 1.50 us over the corners, so the
+* About 650 kohm into 1.8 pF, 1.17 us at tt and 0.89 to 1.50 us over the corners, so the
 * clamp holds on through the whole 150 ns decay of a 2 kV discharge. A 20 us supply ramp
 * leaves sense only about 0.1 V behind vdd, so power-up never turns the clamp on.
 XRT1 vdd rc1 vss sky130_fd_pr__res_high_po_0p35 l=45

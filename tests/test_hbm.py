@@ -139,6 +139,9 @@ def test_known_answer(tmp_path):
     assert found["iref_pos_vss_pad_v"] == pytest.approx(5.0)
     assert found["iref_pos_vss_peak_a"] == pytest.approx(1.2)
     assert found["iref_pos_vss_oxide_v"] == pytest.approx(5.0)
+    assert found["iref_pos_vss_iref_at_peak_v"] == pytest.approx(5.0)
+    assert found["iref_pos_vss_vdd_at_peak_v"] == pytest.approx(2.5)
+    assert found["iref_pos_vss_rf_in_at_peak_v"] == pytest.approx(0.0)
     assert found["iref_pos_vss_rf_in_pad_n_a"] == pytest.approx(0.6)
     assert found["iref_pos_vss_rf_in_pad_p_a"] == pytest.approx(0.35)
     assert found["iref_pos_vss_iref_pad_n_a"] == pytest.approx(0.8)
@@ -161,6 +164,7 @@ def test_worst_zap_last(tmp_path):
     found, _ = report(zap_folder(tmp_path, order=(SMALL, SMALL, SMALL, FIRST)))
     assert found["m0_gate_v"] == pytest.approx(3.0)
     assert found["iref_neg_vdd_pad_v"] == pytest.approx(2.5)
+    assert found["iref_neg_vdd_vdd_at_peak_v"] == pytest.approx(0.0)
     assert found["iref_pos_vss_m0_gate_v"] == pytest.approx(0.7)
 
 

@@ -163,7 +163,7 @@ The controller is synthesised, placed and routed to sky130_fd_sc_hd by the stock
 
 ## ESD protection
 
-Each bonded signal pin has a dual-diode pad, the drain junctions of an off NMOS to vss and an off PMOS to vdd, 48 um each in six ballasted fingers. The supply has two clamps. The grounded-gate NMOS clamp (200 um) is the one the specification judges on capacitance and leakage. The RC-triggered clamp beside it carries a discharge, because the PDK's models give the grounded-gate clamp no snapback. Its timer (650 kohm into 1.9 pF, 1.17 us at tt and 0.89 to 1.50 us over the corners) holds a 2400 um NMOS on for the whole decay of a discharge, and three inverters drive its gate.
+Each bonded signal pin has a dual-diode pad, the drain junctions of an off NMOS to vss and an off PMOS to vdd, 48 um each in six ballasted fingers. The supply has two clamps. The grounded-gate NMOS clamp (200 um) is the one the specification judges on capacitance and leakage. The RC-triggered clamp beside it carries a discharge, because the PDK's models give the grounded-gate clamp no snapback. Its timer (650 kohm into 1.8 pF, 1.17 us at tt and 0.89 to 1.50 us over the corners) holds a 2400 um NMOS on for the whole decay of a discharge, and three inverters drive its gate.
 
 | Pin | Protection in the macro |
 |---|---|
@@ -172,7 +172,7 @@ Each bonded signal pin has a dual-diode pad, the drain junctions of an off NMOS 
 | src | none, its bonds end on the package ground with the vss bonds |
 | test_clk, test_data, test_load, test_rst_n | none, they must enter through the chip's digital pad cells, whose own protection serves them |
 
-The hbm benches zap the unpowered macro in its package with the JS-001 human-body network (100 pF charged to 2 kV, 1.5 kohm and 7.5 uH), over a 1 us window. The zapped pin takes the network, the named pin is grounded and every other pin floats. The table gives the worst of the five corners for each zap, from the run of `make characteristics` (`doc/runs/characteristics_hbm.txt`). The highest other gate oxide is over every MOS but M0 and the pad devices, and includes the reference and its replica on iref, the mux and detector devices, and both clamps. The pad voltage is the zapped pin's die pad against the grounded pin's at the peak current.
+The hbm benches zap the unpowered macro in its package with the JS-001 human-body network (100 pF charged to 2 kV, 1.5 kohm and 7.5 uH), over a 1 us window. The zapped pin takes the network, the named pin is grounded and every other pin floats. The table gives the worst of the five corners for each zap, from the run of `make characteristics` (`doc/runs/characteristics_hbm.txt`). The highest other gate oxide is over every MOS but M0 and the pad devices, and includes the reference and its replica on iref, the mux and detector devices, and both clamps. The pad voltage is the zapped pin's die pad against the grounded pin's at the peak current, and the record gives every pad's voltage at that instant.
 
 | Zap | M0 gate to source | Highest other gate oxide | vdd to vss | Pad at peak current | Peak current |
 |---|---|---|---|---|---|

@@ -43,4 +43,4 @@ The clamps' drain junctions face the substrate and conduct only when vss is driv
 
 ## What follows
 
-At 1.1 A, 47 ohm puts the pad 50 V above the rail, and 84 ohm puts it 90 V below. No drawing of the present pads brings that near the gate oxide's breakdown. A diode of resistance R and capacitance C, drawn as stripes with taps between them at the minimum spacing, has an R·C of roughly 1700 ohm/sq times 0.5 um times 0.7 fF/um over 2, about 0.3 ohm pF, so 2 ohm costs about 150 fF for each diode and 300 fF for the pair. The input match absorbs 121 fF today. A pad that holds M0's gate within a few volts at 2 kV by this working needs the match to absorb about twice the pad capacitance, which is a resize of the input network (sizing script, cell, fixture and layout) and is not done here.
+At the 1.2 A peak, the PMOS's 47 ohm and the kit's drain resistance put an RF pad about 60 V above vss with vdd held by the clamp, and the NMOS's 84 ohm puts it about 90 V below vss (the hbm benches). No drawing of the present pads brings that near the gate oxide's breakdown. A diode of resistance R and capacitance C, drawn as stripes with taps between them at the minimum spacing, has an R·C of roughly 1700 ohm/sq times 0.5 um times 0.7 fF/um over 2, about 0.3 ohm pF, so 2 ohm costs about 150 fF for each diode and 300 fF for the pair. The input match absorbs 121 fF today. A pad that holds M0's gate within a few volts at 2 kV by this working needs the match to absorb about twice the pad capacitance, which is a resize of the input network (sizing script, cell, fixture and layout) and is not done here.
