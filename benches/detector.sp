@@ -21,10 +21,13 @@ Rload port2 0 50
 set num_threads=1
 save v(test_pin)
 
+* Each level settles within 40 ns of the tone's start at every corner, so 60 ns runs give
+* two 10 ns windows after it
+
 * LOW LEVEL
-tran 5p 80n 0 5p
-meas tran low_early avg v(test_pin) from=60n to=70n
-meas tran low_late avg v(test_pin) from=70n to=80n
+tran 5p 60n 0 5p
+meas tran low_early avg v(test_pin) from=40n to=50n
+meas tran low_late avg v(test_pin) from=50n to=60n
 let settle_low_mv = 1000*(low_late - low_early)
 set low_late = "$&low_late"
 set settle_low_mv = "$&settle_low_mv"
@@ -32,9 +35,9 @@ set settle_low_mv = "$&settle_low_mv"
 * HIGH LEVEL
 alterparam step=1
 reset
-tran 5p 80n 0 5p
-meas tran high_early avg v(test_pin) from=60n to=70n
-meas tran high_late avg v(test_pin) from=70n to=80n
+tran 5p 60n 0 5p
+meas tran high_early avg v(test_pin) from=40n to=50n
+meas tran high_late avg v(test_pin) from=50n to=60n
 let settle_high_mv = 1000*(high_late - high_early)
 let rise_mv = 1000*(high_late - $low_late)
 
