@@ -66,7 +66,7 @@ The corner figures are from `make characteristics` of 2026-12-24 (`doc/runs/char
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -15.9 dB | -12.5 dB (ss_cold) | |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.34 | 1.26 (ss_cold) | |
 | abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.989 | 0.991 (ss_hot) | |
-| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 89.0 mV (ss_hot) | 106 mV |
+| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 88.7 mV (ss_hot) | 106 mV |
 | Detector filter corner at the test pin (project row) | at least 20 MHz | 42.9 MHz | 34.9 MHz (ss_hot) | |
 | Supply power, worst mode | at most 15 mW | 9.00 mW | | |
 | Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.94 dB | 13.17 dB (ss_hot) | |

@@ -102,7 +102,7 @@ The source column says where each figure comes from. Extracted core means the dr
 | Model gain against transistors | magnitude of the difference at 2.44 GHz | 0.005 | 0.005 | 0.011 | at most 1 dB | model and extracted core |
 | Transient gain of the whole macro | -30 dBm at 2.44 GHz, after the controller's reset | 13.17 | 13.94 | 14.49 | at least 10 dB | extracted core |
 | Supply power | detector mode, the highest of the three | | 9.00 | | at most 15 mW at tt | extracted core |
-| Detector rise | test pin, tone from -30 to -20 dBm | 89.0 | 110.0 | 138.8 | at least 20 mV | extracted core |
+| Detector rise | test pin, tone from -30 to -20 dBm | 88.7 | 109.9 | 138.7 | at least 20 mV | extracted core |
 | Detector filter corner | at the test pin with 5 pF, lower of rising and falling steps | 34.9 | 42.9 | 65.1 | at least 20 MHz | extracted core |
 | Bias monitor error | test pin against M0's DC gate voltage, 1 Mohm meter | 2.12 | 2.54 | 7.13 | at most 20 mV | extracted core |
 | M0's current change when the bias is read | against normal mode, 1 Mohm meter | 0.005 | 0.005 | 0.13 | at most 0.5% | extracted core |
