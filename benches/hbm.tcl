@@ -128,9 +128,10 @@ proc hbm::groups {esd} {
         set key ${pin}_$class
         if {![dict exists $first $key]} {
             dict set first $key [list [spice_name $path $model] $side $width]
+            dict set total $key $width
+        } else {
+            dict set total $key [expr {[dict get $total $key] + $width}]
         }
-        dict incr total $key 0
-        dict set total $key [expr {[dict get $total $key] + $width}]
     }
     set groups [dict create]
     dict for {key entry} $first {
@@ -171,6 +172,7 @@ proc hbm::group_zaps {group} {
 # a control block that sets variables for the deck
 proc hbm::control_text {run_dir group} {
     variable open_ohms
+    variable pins
     set devices [soa::run_devices $run_dir]
     set esd [esd_devices $devices]
     set names {}
@@ -180,7 +182,6 @@ proc hbm::control_text {run_dir group} {
         lappend names [spice_name $path $model]
         lappend ohms [format %.6g $value]
     }
-    variable pins
     set saves [concat [wave_nets $devices] $pins i(lhbm)]
     dict for {key entry} [groups $esd] {
         lassign $entry name side
@@ -303,18 +304,19 @@ proc hbm::zap_figures {run_dir zap devices groups} {
         }
         incr index
     }
-    set pad [lindex [difference $waves $zapped_net $ground_net] $peak_index]
-    lassign [oxide_peak $devices $waves] oxide worst
+    set ground_at_peak [lindex [soa::column $waves $ground_net] $peak_index]
     set pads {}
     foreach net [list {*}$pins vdd] {
-        lappend pads ${name}_${net}_at_peak_v [lindex [difference $waves $net $ground_net] $peak_index]
+        set at_peak($net) [expr {[lindex [soa::column $waves $net] $peak_index] - $ground_at_peak}]
+        lappend pads ${name}_${net}_at_peak_v $at_peak($net)
     }
+    lassign [oxide_peak $devices $waves] oxide worst
 
     set figures [list \
         ${name}_m0_gate_v [peak_of [difference $waves gate src]] \
         ${name}_oxide_v $oxide \
         ${name}_vdd_v [peak_of [difference $waves vdd vss]] \
-        ${name}_pad_v [expr {abs($pad)}] \
+        ${name}_pad_v [expr {abs($at_peak($zapped_net))}] \
         ${name}_peak_a $peak_current {*}$pads]
     dict for {key entry} $groups {
         lassign $entry vector side scale
