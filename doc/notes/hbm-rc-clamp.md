@@ -21,7 +21,7 @@ The kit's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp never s
 
 ### Symptom
 
-The first trigger leaked 5.4 uA at ff_hot and 1.98 V, over the 5 uA row.
+The first trigger leaked 5.4 uA at ff_hot and 1.98 V, over the 5 uA row (an operating point of the cell alone at 1.98 V, run with signoff sim on a scratch deck during the design and not kept).
 
 ### Cause
 
@@ -35,7 +35,7 @@ The inverter PMOS devices are at L 0.25 and the last is 60 um. The clamp leaks 0
 
 ### Symptom
 
-The first decks stopped with "timestep too small", first at 4 ns on the internal body node of an ESD device, and later near 100 ns on internal nodes of mux and buffer devices, which see tens of volts across reversed supplies.
+The first decks, run with signoff sim at tt during the design, stopped with "timestep too small", first at 4 ns on the internal body node of an ESD device, and later near 100 ns on internal nodes of mux and buffer devices, which see tens of volts across reversed supplies.
 
 ### Cause
 
