@@ -341,7 +341,7 @@ Review of the review repairs
      - ``.ci/run`` took 25 min 30 s on 8 cores, set by the soa bench's two 120 ns runs and the 16 detector mismatch samples.
      - major
      - The longest decks were shortened before the zaps went in (``doc/runs/deck_shortening.txt``), and each issue's last CI run rewrites the time record.
-     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the HBM check's last ``.ci/run`` on a clean clone: ``make test`` took 1086 s (18.1 min) on 8 cores with the 20 zaps in, spec 666 s and faults 328 s, against 1153 s and 268 s before. An earlier run of the same work, before the detector's runs were cut from 80 to 60 ns each, took 1367 s once, and the whole .ci/run took 25 min 58 s on a second try, with faults at 488 s (``doc/runs/deck_shortening.txt`` has both cuts).
+     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the HBM check's last ``.ci/run`` on a clean clone: ``make test`` took 1386 s (23.1 min) on 8 cores with the 20 zaps in, spec 830 s and faults 463 s (an earlier run of the same design took 1086 s), against 1153 s and 268 s before. An earlier run of the same work, before the detector's runs were cut from 80 to 60 ns each, took 1367 s once, and the whole .ci/run took 25 min 58 s on a second try, with faults at 488 s (``doc/runs/deck_shortening.txt`` has both cuts).
    * - Q2
      - D5 and ``signoff/pending`` gave different IIP3 figures for the strapped-dummy fault.
      - minor
