@@ -9,7 +9,7 @@ TT_BENCHES := sparam noise detector detector_corner power function testmode esd 
 SIZING_CORNERS := tt ss_hot ff_cold
 SIZING_OPS := $(SIZING_CORNERS:%=build/sizing/m0_op_%.txt)
 
-.PHONY: all sizing benches test
+.PHONY: all sizing benches test bypass-iip3-attempts bypass-match-attempts
 
 all: sizing layout rtl model benches
 
@@ -19,7 +19,7 @@ build/sizing/kagrel_lna_devices.spice: cells/kagrel_lna.spice sizing/cell_device
 	awk -f sizing/cell_devices.awk $< > $@.tmp
 	mv $@.tmp $@
 
-build/sizing/m0_op_%.txt: sizing/m0_op.sp signoff/kagrel.limits.toml build/sizing/kagrel_lna_devices.spice cells/kagrel_bias.spice cells/kagrel_esd_pad.spice cells/kagrel_detector.spice
+build/sizing/m0_op_%.txt: sizing/m0_op.sp signoff/kagrel.limits.toml build/sizing/kagrel_lna_devices.spice cells/kagrel_bias.spice cells/kagrel_esd_pad.spice cells/kagrel_detector.spice cells/kagrel_bypass.spice
 	rm -f $@
 	$(SIGNOFF) sim signoff/kagrel.toml m0_op --corner $* --schematic --samples 0 --out build/sizing/run_$* > build/sizing/m0_op_$*.log
 	cp build/sizing/run_$*/spec/m0_op/$*/m0_op.txt $@
@@ -163,6 +163,41 @@ hbm-pos-vss:
 	  else cat build/runs/hbm_pos_vss/spec/hbm_pos_vss/tt/post.log; fi; } > doc/runs/hbm_pos_vss.txt; \
 	cat doc/runs/hbm_pos_vss.txt; exit $$status
 
+# Three attempts at the bypass IIP3 on the schematic at tt, each the model bench's bypass
+# tone decks rerun on an edited copy of its netlist, beside the fit as designed
+BYPASS_IIP3_ATTEMPTS := switch_wide path_lower bias_higher
+
+bypass-iip3-attempts:
+	mkdir -p doc/runs build/runs
+	rm -rf build/runs/bypass_iip3
+	# signoff sim exits 1 when a row misses, which the bypass IIP3 row does; the tone tables
+	# must still be there
+	-$(SIGNOFF) sim signoff/kagrel.toml model --corner tt --schematic --samples 0 --out build/runs/bypass_iip3 > build/runs/bypass_iip3.txt
+	set -e; folder=build/runs/bypass_iip3/spec/model/tt; \
+	for level in m15 m5 m10; do test -s $$folder/tone_$${level}_bypass.txt; done; \
+	for name in $(BYPASS_IIP3_ATTEMPTS); do \
+	  { echo "# written by make bypass-iip3-attempts: the bypass tone decks of signoff sim signoff/kagrel.toml model --corner tt --schematic --samples 0, rerun by benches/sweeps/bypass_iip3_attempt.sh on its netlist with one edit"; \
+	    echo "as designed:"; tclsh benches/sweeps/bypass_refit.tcl $$folder; \
+	    echo "attempt $$name:"; benches/sweeps/bypass_iip3_attempt.sh $$folder $$name; } > doc/runs/bypass_iip3_attempt_$$name.txt; \
+	  cat doc/runs/bypass_iip3_attempt_$$name.txt; \
+	done
+
+# The bypass S21 and S11 rows at every corner, against one edit of the extracted netlist each.
+# The bypass bench's own run at each corner is rerun on a copy with the attempt's device sizes.
+BYPASS_MATCH_ATTEMPTS := as_drawn path_higher input_block_larger switch_narrower switch_wider
+bypass-match-attempts: layout
+	mkdir -p doc/runs build/runs
+	rm -rf build/runs/bypass_match
+	# signoff sim exits 1 when a row misses, which the bypass S21 and S11 rows do
+	-$(SIGNOFF) sim signoff/kagrel.toml bypass --samples 0 -j $(JOBS) --out build/runs/bypass_match > build/runs/bypass_match.txt
+	set -e; folder=build/runs/bypass_match/spec/bypass; \
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do test -s $$folder/$$corner/run.log; \
+	  for name in $(BYPASS_MATCH_ATTEMPTS); do echo "$$folder/$$corner $$name"; done; done \
+	  | xargs -P $(JOBS) -n 2 $(PYTHON) benches/sweeps/bypass_match_attempt.py > build/runs/bypass_match_attempts.txt
+	{ echo "# written by make bypass-match-attempts: signoff sim signoff/kagrel.toml bypass --samples 0 on the extracted core, each corner rerun by benches/sweeps/bypass_match_attempt.py on its netlist with one edit"; \
+	  sort build/runs/bypass_match_attempts.txt; } > doc/runs/bypass_match_attempts.txt
+	cat doc/runs/bypass_match_attempts.txt
+
 # figures of the 16 fixed-seed samples at tt, beside the locked mismatch rows
 mismatch:
 	mkdir -p doc/runs build/runs
@@ -238,7 +273,7 @@ plots:
 
 # DATASHEET FIGURES
 # every row's bench at the five locked corners without mismatch, for the datasheet's tables
-CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd soa $(HBM_BENCHES) powerup model logic flow
+CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd soa $(HBM_BENCHES) powerup bypass soa_bypass bypass_settle model logic flow
 .PHONY: characteristics
 
 characteristics:

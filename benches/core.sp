@@ -7,7 +7,8 @@ Vdd supply 0 {vdd}
 Vp1 port1 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
-X1 rf_in gate src drain rf_out iref vb vdd vss kagrel_core
+* normal mode, the bypass selects at their rails
+X1 rf_in gate src drain rf_out iref vb vss vdd vdd vss kagrel_core
 XPKG port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss kagrel_package
 
 .control

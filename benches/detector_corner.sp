@@ -15,7 +15,7 @@ Rload port2 0 50
 
 * MODE SELECTS
 * detector mode: sel_det and det_en high, sel_bias low
-.param bias_level=0 det_level={vdd}
+.param bias_level=0 det_level={vdd} bypass_level=0
 
 * PIN PROBE
 * A buffered copy of the pin through two 0.2 ns poles removes the tone's ripple without

@@ -28,3 +28,8 @@ Aselect [bias_d detector_d] [bias_flop detector_flop] flop_output
 Rbias bias_flop bias_drv 100
 Rdet detector_flop det_drv 100
 Renable detector_flop enable_drv 100
+
+* AGC
+* bypass held low
+Vbypass bypass_in 0 0
+Rbypass bypass_in bypass_drv 100

@@ -33,13 +33,13 @@ LBG pin_rf_in rf_in 1n
 LBO pin_rf_out rf_out 1n
 LBT pin_test test_pin 1n
 LBI pin_iref iref 1n
-LS1 src pin_ground 0.7136n
-LS2 src pin_ground 0.7136n
+LS1 src pin_ground 0.7220n
+LS2 src pin_ground 0.7220n
 LVDD1 pin_vdd vdd 1n
 LVDD2 pin_vdd vdd 1n
 LVSS1 vss pin_ground 1n
 LVSS2 vss pin_ground 1n
-KSRC LS1 LS2 0.4097
+KSRC LS1 LS2 0.4118
 KVDD LVDD1 LVDD2 0.4714
 KVSS LVSS1 LVSS2 0.4714
 CPADIN rf_in 0 100f
@@ -51,14 +51,16 @@ CPADIREF iref 0 100f
 * the gate trace and M0's gate resistance, and the drain spiral at Q 8
 RTRACE rf_in gate_feed 0.1
 RGATE gate_feed gate 1.72
-LD vdd ld_loss 4.204n
-RLD ld_loss drain 8.06
+LD vdd ld_loss 3.893n
+RLD ld_loss drain 7.46
 
 * SELECT BUFFERS
 * unpowered, their inputs held at vss as the controller would hold them
 XBUFB select_low vss vss vdd vdd sel_bias sky130_fd_sc_hd__buf_2
 XBUFD select_low vss vss vdd vdd sel_det sky130_fd_sc_hd__buf_2
 XBUFE select_low vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+XBUFY select_low vss vss vdd vdd sel_bypass sky130_fd_sc_hd__buf_4
+XINVY select_low vss vss vdd vdd sel_bypass_n sky130_fd_sc_hd__inv_2
 RSELECT select_low vss 100
 
-X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en vdd vss kagrel_top
+X1 rf_in gate src drain rf_out iref test_pin sel_bias sel_det det_en sel_bypass sel_bypass_n vdd vss kagrel_top

@@ -5,7 +5,7 @@
 Vdd supply 0 pwl(0 0 20u {vdd})
 Rsource port1 0 50
 Rload port2 0 50
-.param bias_level=0 det_level=0
+.param bias_level=0 det_level=0 bypass_level=0
 
 .control
 set num_threads=1

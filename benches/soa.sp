@@ -15,7 +15,7 @@ Rload port2 0 50
 * MODE SELECTS
 * normal mode first, then detector mode with sel_det and det_en high
 .param detector_mode=0
-.param bias_level=0 det_level={detector_mode*vdd}
+.param bias_level=0 det_level={detector_mode*vdd} bypass_level=0
 
 .control
 set num_threads=1

@@ -372,8 +372,9 @@ proc soa::save_list {run_dir} {
 }
 
 # MAIN
-# tclsh soa.tcl nets DIR FILE writes the save list into FILE, and tclsh soa.tcl [DIR]
-# prints the figures. DIR is the run folder, $SIGNOFF_DIR by default. ngspice's shell
+# tclsh soa.tcl nets DIR FILE writes the save list into FILE, and tclsh soa.tcl
+# [--modes MODE,...] [DIR] prints the figures of the runs soa_MODE.txt, normal and detector
+# by default. DIR is the run folder, $SIGNOFF_DIR by default. ngspice's shell
 # command takes a > on its line as its own redirection, so the list is written here.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
@@ -387,8 +388,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts -nonewline $channel $text
             close $channel
         } else {
+            if {[lindex $argv 0] eq "--modes"} {
+                if {[llength $argv] < 2 || ![regexp {^[a-z]+(,[a-z]+)*$} [lindex $argv 1]]} {
+                    error "usage: soa.tcl \[--modes MODE,MODE...\] \[RUN_DIR\]"
+                }
+                set soa::modes [split [lindex $argv 1] ,]
+                set argv [lrange $argv 2 end]
+            }
             if {[llength $argv] > 1} {
-                error "usage: soa.tcl \[RUN_DIR\]"
+                error "usage: soa.tcl \[--modes MODE,MODE...\] \[RUN_DIR\]"
             } elseif {[llength $argv]} {
                 set run_dir [lindex $argv 0]
             } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {

@@ -1,4 +1,4 @@
-.subckt kagrel_lna gate src drain rf_out cas_bias vdd vss
+.subckt kagrel_lna gate src drain rf_out cas_bias sel_bypass vdd vss
 
 * INPUT DEVICE
 * 90 fingers of 3 um at minimum length: 4.65 mA at about 0.83 V Vgs gives gm/(2 pi Cgg) of
@@ -10,7 +10,7 @@ XM0 mid gate src vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=45.48 as=44.5
 * Cex lowers the gate Q so that most of the series inductance can sit off-chip at Q 30.
 * 0.27 pF brings Cgs+Cex to 0.54 pF, the sizing script's quietest input with gm Ls/Ct
 * at 50 ohm.
-XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=11.47 L=11.47
+XCEX gate src sky130_fd_pr__cap_mim_m3_1 W=11.62 L=11.62
 
 * CASCODE
 * same width as M0 and drawn in line with it, so M0's last mid strip is M1's first
@@ -22,19 +22,28 @@ XM1 drain cas mid vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=90 ad=44.55 as=44.
 * from vdd. XRCAS is about 8 kohm so that the pin, whose capacitance is the external
 * source's, stays off the gate. A stiff capacitor on the pin turns XRCAS into a second,
 * undamped bypass.
-XRCAS cas_bias cas vss sky130_fd_pr__res_high_po_0p69 l=16
+XRCAS cas_feed cas vss sky130_fd_pr__res_high_po_0p69 l=16
+
+* BYPASS CUT-OFF
+* In bypass M1's feed is opened and its gate pulled to vss, so the iref pin and the
+* reference keep their levels and M0's gate keeps its bias. With the feed left on, the
+* pull-down would draw more than the 100 uA source gives and starve the reference.
+XMFEED cas_feed sel_bypass cas_bias vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XMCASOFF cas sel_bypass vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XRDAMP cas cas_bypass vss sky130_fd_pr__res_high_po_2p85 l=2.25
 XCCAS cas_bypass vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * TANK
 * Rd in parallel with the Q 8 spiral sets the drain resistance, and with it the gain,
-* because the tap itself must stay matched to 50 ohm. 727 ohm and C1 are the sizing
-* script's values for a 50 ohm tap at 14 dB. C2 is held at 0.25 pF, because with the
-* output bond and the coupled vss bonds it rings near 5 GHz, and at 0.45 pF Rollett K of
-* the extracted core fell to 0.46 at ss_cold near 4.7 GHz.
-XRD vdd drain vss sky130_fd_pr__res_high_po_2p85 l=5.12
-XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=18.17 L=18.17
-XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+* because the tap itself must stay matched to 50 ohm. 822 ohm and C1 are the sizing
+* script's values for a 50 ohm tap at 13.8 dB. The tap's capacitance is kept small,
+* because with the output bond and the coupled vss bonds it rings near 5 GHz: at 0.45 pF
+* Rollett K of the extracted core fell to 0.46 at ss_cold near 4.7 GHz. C2 is 0.075 pF,
+* because the bypass cell's output block puts about 70 fF of plate on the tap, and with
+* C2 at 0.15 pF K of the extracted core was 0.89 at ss_cold near 4.7 GHz.
+XRD vdd drain vss sky130_fd_pr__res_high_po_2p85 l=5.95
+XC1 drain rf_out sky130_fd_pr__cap_mim_m3_1 W=17.91 L=17.91
+XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
 * TAP BIAS
 * holds the tap at vdd/2 so the rf_out ESD diodes stay off over the whole swing

@@ -6,6 +6,7 @@ set -euo pipefail
 work=$(pwd)/build/flow
 logs=$work/logs/sky130hd/kagrel_testctl/base
 results=$work/results/sky130hd/kagrel_testctl/base
+reports=$work/reports/sky130hd/kagrel_testctl/base
 
 rm -rf "$work"
 mkdir -p "$work"
@@ -28,12 +29,48 @@ for corner in slow fast; do
         exit 1
     fi
 done
-for driver in bias_driver detector_driver enable_driver; do
-    if ! grep -q "sky130_fd_sc_hd__buf_2 $driver " "$results/6_final.v"; then
-        echo "select driver $driver is not a buf_2 in the final netlist" >&2
+for pair in bias_driver:buf_2 detector_driver:buf_2 enable_driver:buf_2 bypass_driver:buf_4 \
+    bypass_inverter:inv_2; do
+    driver=${pair%:*}
+    cell=${pair#*:}
+    if ! grep -q "sky130_fd_sc_hd__$cell $driver " "$results/6_final.v"; then
+        echo "select driver $driver is not a sky130_fd_sc_hd__$cell in the final netlist" >&2
         exit 1
     fi
 done
+
+# BYPASS BOUND
+# A missing port is dropped from an exception with only a warning, which would leave a bypass
+# path untimed and the slack figures still met. write_sdc keeps only the ports that were found,
+# so both selects must be named in the final constraints.
+if ! grep -q "^Path Group: path delay" "$reports/6_finish.rpt"; then
+    echo "final report has no max delay path from bypass" >&2
+    exit 1
+fi
+bound=$(sed -e ':join' -e '/\\$/{N;s/\\\n//;b join' -e '}' "$results/6_final.sdc" |
+    grep '^set_max_delay.*-from \[get_ports {bypass}\]' || true)
+for port in sel_bypass sel_bypass_n; do
+    if ! grep -qF "[get_ports {$port}]" <<< "$bound"; then
+        echo "final constraints do not bound the path from bypass to $port" >&2
+        exit 1
+    fi
+done
+
+# DRIVE LIMITS
+# The bypass buf_4 drives within a few percent of its max_capacitance, and a slew or load over
+# a cell's limit shows in neither slack figure.
+python3 - "$logs/6_report.json" <<'EOF'
+import json
+import sys
+
+final_file = sys.argv[1]
+with open(final_file) as report:
+    metrics = json.load(report)
+for key in ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap"):
+    count = metrics.get(key)
+    if isinstance(count, bool) or count != 0:
+        sys.exit(f"{key} in {final_file} is {count!r}, see report_check_types in 6_finish.rpt")
+EOF
 
 # FIGURES
 # Detailed routing's DRC count, and the final report's worst slack over both corners.

@@ -1,11 +1,30 @@
 # TANK AND INPUT SIZES
 # these follow XCEX, XRD, XC1 and XC2 in cells/kagrel_lna.spice
-set cex_size 11.47
-set rd_length 5.12
-set c1_size 18.17
-set c2_size 11.03
+set cex_size 11.62
+set rd_length 5.95
+set c1_size 17.91
+set c2_size 5.97
 set damping_length 2.25                    ;# XRDAMP, the cascode bypass's series resistor
 set rcas_length 16                         ;# XRCAS, the cascode gate's feed from iref
+
+# BYPASS SIZES
+# these follow cells/kagrel_bypass.spice
+set cin_width 17                           ;# XCIN across
+set cin_length 31                          ;# XCIN upwards
+set cout_size 30                           ;# XCOUT1 and XCOUT2, in parallel
+set hold_size 30                           ;# XCHOLD1 and XCHOLD2, in parallel
+set cbias_size 10
+set path_length 0.6                        ;# XRPATH1 and XRPATH2, in parallel
+set bias_top_length 150                    ;# XRTOPB
+set bias_bottom_length 30                  ;# XRBOTB
+set bias_feed_length 60                    ;# XRBIASIN and XRBIASOUT
+set hold_bias_length 100                   ;# XRHOLDTOP and XRHOLDBOT
+set gate_feed_length 10                    ;# XRSWITCH1, XRSWITCH2 and XRHOLD
+set series_fingers 6                       ;# XMSW1 and XMSW2, 30 um each
+set shunt_fingers 2                        ;# XMSHUNT, 10 um
+set hold_fingers 12                        ;# XMHOLD, 60 um
+set finger_width 5.0
+set cutoff_width 1.0                       ;# XMFEED and XMCASOFF in cells/kagrel_lna.spice
 
 # GEOMETRY HELPERS
 # Coordinates are in um and snap to the 5 nm grid.
@@ -119,8 +138,9 @@ proc fet {name type x y parameters} {
 
 # Poly bars join the gates of a fet at both ends, and m1 straps from x1 to x2 run over
 # the gate contacts, which the generator puts at alternate ends. The pfet's contacts
-# reach 0.045 um further off the diffusion than the nfet's.
-proc gate_bars {type x y w l nf x1 x2} {
+# reach 0.045 um further off the diffusion than the nfet's. A fet strapped at one end
+# only reaches the contacts at the other end through the poly bar there.
+proc gate_bars {type x y w l nf x1 x2 {ends {top bottom}}} {
     set reach [expr {$type eq "n" ? 0.44 : 0.485}]
     set pitch [finger_pitch $l]
     set first [expr {$x + 0.145 + 0.5 * $pitch - 0.165}]
@@ -130,8 +150,12 @@ proc gate_bars {type x y w l nf x1 x2} {
         rect poly $first [expr {$top + 0.11}] $last [expr {$top + $reach}]
         rect poly $first [expr {$y - $reach}] $last [expr {$y - 0.11}]
     }
-    rect m1 $x1 [expr {$top + $reach - 0.28}] $x2 [expr {$top + $reach + 0.52}]
-    rect m1 $x1 [expr {$y - $reach - 0.52}] $x2 [expr {$y - $reach + 0.28}]
+    if {"top" in $ends} {
+        rect m1 $x1 [expr {$top + $reach - 0.28}] $x2 [expr {$top + $reach + 0.52}]
+    }
+    if {"bottom" in $ends} {
+        rect m1 $x1 [expr {$y - $reach - 0.52}] $x2 [expr {$y - $reach + 0.28}]
+    }
 }
 
 # m3 taken out of the vss plate for an island of another net. The plate is wide metal,
@@ -470,12 +494,14 @@ rect m4 139.98 123.6 150.02 127.0
 
 # DEVICE ROWS
 # Row A holds the MIMs under the RF devices, top-aligned; row B the RF devices in their
-# ring; row C the bias and tank resistors.
+# ring; row C the bias and tank resistors; row D the drain hold's capacitors, just above
+# the cascode gate's m4.
 set row_a 137.0
 set cap_max [expr {max($c1_size, $c2_size, $cex_size, 12.0)}]
 set row_a_top [expr {$row_a + $cap_max + 0.4}]
 set y0 [expr {$row_a_top + 4.0}]
 set row_c [expr {$y0 + 8.0}]
+set row_d [expr {$row_c + 1.95}]
 
 set x0 60.0                                 ;# M0
 set x1 [expr {$x0 + 43.2}]                  ;# M1, sharing M0's last strip
@@ -594,8 +620,8 @@ rect m2 [expr {$xc + 0.7}] [expr {$xrc_top - 1.9}] [expr {$xrc_x + 1.3}] [expr {
 label_port iref metal2 [expr {$xc + 0.7}] [expr {$xrc_top - 1.8}] [expr {$xc + 1.1}] [expr {$xrc_top - 0.4}]
 set feed_x1 [expr {$xrc_x + 0.7}]
 set feed_x2 [expr {$xrc_x + 1.2}]
-set feed_y1 [expr {$row_c + 28.0}]
-set feed_y2 [expr {$row_c + 28.6}]
+set feed_y1 [expr {$row_d + $hold_size + 2.26}]  ;# over the hold capacitors' plate
+set feed_y2 [expr {$feed_y1 + 0.6}]
 via2 [expr {$feed_x1 + 0.05}] [expr {$xrc_top - 1.8}] [expr {$feed_x2 - 0.05}] [expr {$xrc_top - 0.4}]
 rect m3 $feed_x1 [expr {$xrc_top - 1.8}] $feed_x2 $feed_y2
 
@@ -740,12 +766,9 @@ via1 [expr {$rd_x + 0.6}] [expr {$row_c + 0.4}] [expr {$rd_x + 2.2}] [expr {$row
 rect m4 $cas_x1 [expr {$row_c + 0.5}] [expr {$rcas_x + 0.69}] [expr {$row_c + 1.6}]
 stack $rcas_x [expr {$row_c + 0.4}] [expr {$rcas_x + 0.69}] [expr {$row_c + 1.7}]
 
-# upper end of the cascode's feed on iref, across the top of the rows on m3
+# upper end of the cascode's feed, over to the cut-off switch
 via1 [expr {$rcas_x + 0.2}] [expr {$rcas_top - 1.6}] [expr {$rcas_x + 0.49}] [expr {$rcas_top - 0.4}]
 rect m2 [expr {$rcas_x + 0.1}] [expr {$rcas_top - 1.7}] [expr {$rcas_x + 0.6}] [expr {$rcas_top - 0.3}]
-via2 [expr {$rcas_x + 0.15}] [expr {$rcas_top - 1.6}] [expr {$rcas_x + 0.55}] [expr {$rcas_top - 0.4}]
-rect m3 [expr {$rcas_x + 0.1}] [expr {$rcas_top - 1.63}] [expr {$rcas_x + 0.6}] $feed_y2
-rect m3 $feed_x1 $feed_y1 [expr {$rcas_x + 0.6}] $feed_y2
 
 # upper ends on vdd, over to the right finger
 set vdd_y1 [expr {$divider_top + 0.8}]
@@ -758,6 +781,50 @@ rect m2 $rtop_x $vdd_y1 [expr {$finger_right + 2.0}] $vdd_y2
 via2 [expr {$finger_right + 0.1}] [expr {$vdd_y1 + 0.1}] [expr {$finger_right + 1.9}] [expr {$vdd_y2 - 0.1}]
 via3 [expr {$finger_right + 0.1}] [expr {$vdd_y1 + 0.1}] [expr {$finger_right + 1.9}] [expr {$vdd_y2 - 0.1}]
 rect m4 $finger_right 126.6 [expr {$finger_right + 2.0}] $vdd_y2
+
+# CASCODE CUT-OFF
+# XMFEED sits right of XRCAS's upper end in an n-well ring under the vdd strap, XMCASOFF
+# right of the ring's corner beside M1's gate link. Their gates share an m3 column that
+# rises to the bypass select line. The strips of a single 1 um finger are 0.23 um of m1,
+# so each via1 on them is drawn bare with the m1 run on along the strip (via.5a).
+set feed_fet_x [expr {$rcas_x + 2.8}]
+set feed_fet_y [expr {$vdd_y1 - 2.13}]
+set select_x1 [expr {$rcas_x + 6.0}]
+set select_x2 [expr {$select_x1 + 0.4}]
+fet xmfeed p $feed_fet_x $feed_fet_y [list w $cutoff_width l 0.15 nf 1]
+gate_bars p $feed_fet_x $feed_fet_y $cutoff_width 0.15 1 [expr {$feed_fet_x - 0.2}] [expr {$feed_fet_x + 1.4}]
+ring n [expr {$feed_fet_x - 1.2}] [expr {$feed_fet_y - 1.6}] [expr {$feed_fet_x + 1.93}] [expr {$vdd_y1 + 0.47}]
+via1 [expr {$feed_fet_x - 0.8}] [expr {$vdd_y1 + 0.34}] [expr {$feed_fet_x + 1.6}] [expr {$vdd_y1 + 0.6}]
+
+# drain to XRCAS, source up to the iref strap
+rect via1 [expr {$feed_fet_x + 0.015}] [expr {$feed_fet_y + 0.1}] [expr {$feed_fet_x + 0.275}] [expr {$feed_fet_y + 0.36}]
+rect m1 [expr {$feed_fet_x + 0.015}] [expr {$feed_fet_y + 0.04}] [expr {$feed_fet_x + 0.275}] [expr {$feed_fet_y + 0.42}]
+rect m2 [expr {$rcas_x + 0.1}] [expr {$feed_fet_y + 0.07}] [expr {$feed_fet_x + 0.305}] [expr {$feed_fet_y + 0.39}]
+rect m2 [expr {$rcas_x + 0.1}] [expr {$rcas_top - 0.5}] [expr {$rcas_x + 0.6}] [expr {$feed_fet_y + 0.39}]
+rect via1 [expr {$feed_fet_x + 0.455}] [expr {$feed_fet_y + 0.64}] [expr {$feed_fet_x + 0.715}] [expr {$feed_fet_y + 0.9}]
+rect m1 [expr {$feed_fet_x + 0.455}] [expr {$feed_fet_y + 0.58}] [expr {$feed_fet_x + 0.715}] [expr {$feed_fet_y + 0.96}]
+rect m2 [expr {$feed_fet_x + 0.425}] [expr {$feed_fet_y + 0.61}] [expr {$feed_fet_x + 0.875}] [expr {$feed_fet_y + 1.75}]
+via2 [expr {$feed_fet_x + 0.45}] [expr {$feed_fet_y + 1.3}] [expr {$feed_fet_x + 0.85}] [expr {$feed_fet_y + 1.7}]
+rect m3 [expr {$feed_fet_x + 0.42}] [expr {$feed_fet_y + 1.27}] [expr {$feed_fet_x + 0.88}] $feed_y2
+rect m3 $feed_x1 $feed_y1 [expr {$feed_fet_x + 0.88}] $feed_y2
+
+# gate to the select column
+rect via1 [expr {$feed_fet_x + 1.1}] [expr {$feed_fet_y + 1.54}] [expr {$feed_fet_x + 1.36}] [expr {$feed_fet_y + 1.8}]
+rect m2 [expr {$feed_fet_x + 1.07}] [expr {$feed_fet_y + 1.45}] [expr {$select_x2 + 0.05}] [expr {$feed_fet_y + 1.95}]
+via2 $select_x1 [expr {$feed_fet_y + 1.5}] $select_x2 [expr {$feed_fet_y + 1.9}]
+
+# XMCASOFF: source on the ring, drain on M1's gate link
+set off_x [expr {$x1 + 46.0}]
+set off_y [expr {$y0 + 2.43}]
+fet xmcasoff n $off_x $off_y [list w $cutoff_width l 0.15 nf 1]
+gate_bars n $off_x $off_y $cutoff_width 0.15 1 [expr {$off_x + 0.1}] [expr {$off_x + 0.7}]
+rect m1 [expr {$x1 + 45.4}] [expr {$off_y + 0.2}] [expr {$off_x + 0.2}] [expr {$off_y + 0.8}]
+rect via1 [expr {$off_x + 0.455}] [expr {$off_y + 0.37}] [expr {$off_x + 0.715}] [expr {$off_y + 0.63}]
+rect m1 [expr {$off_x + 0.455}] [expr {$off_y + 0.31}] [expr {$off_x + 0.715}] [expr {$off_y + 0.69}]
+rect m2 [expr {$cas_x1 + 0.3}] [expr {$off_y + 0.34}] [expr {$off_x + 0.745}] [expr {$off_y + 0.66}]
+stack [expr {$off_x + 0.1}] [expr {$off_y + 1.35}] [expr {$off_x + 0.7}] [expr {$off_y + 1.8}]
+rect m4 [expr {$off_x + 0.1}] [expr {$off_y + 1.34}] $select_x2 [expr {$off_y + 1.81}]
+via3 $select_x1 [expr {$off_y + 1.35}] $select_x2 [expr {$off_y + 1.8}]
 
 # ESD PADS
 set esd_in [esd_pad 3.0 left]
@@ -783,6 +850,323 @@ rect m1 16.0 154.6 21.25 155.6
 rect m1 $finger_right 154.6 181.25 155.6
 stack [expr {$finger_left + 0.1}] 154.7 [expr {$finger_left + 1.9}] 155.5
 stack [expr {$finger_right + 0.1}] 154.7 [expr {$finger_right + 1.9}] 155.5
+
+# DRAIN HOLD
+# XCHOLD1 and XCHOLD2 stand over M1 and the end of M0, turned so that the strips of their
+# bottom plates lie along the top and the top plates face each other. The drain comes in
+# on m4 from XRD's lower end, across the tap wire.
+set hold_pitch [expr {$hold_size + 1.6}]
+set hold1_x [expr {$tap_x1 - $hold_size - 1.86}]
+set hold2_x [expr {$hold1_x - $hold_pitch}]
+set hold_top [expr {$row_d + $hold_size + 1.86}]
+device xchold1 sky130_fd_pr__cap_mim_m3_1 $hold1_x $row_d [list w $hold_size l $hold_size] 270
+device xchold2 sky130_fd_pr__cap_mim_m3_1 $hold2_x $row_d [list w $hold_size l $hold_size] 270
+rect m3 $hold2_x $row_d [expr {$hold1_x + $hold_size + 0.4}] $hold_top
+rect m4 [expr {$hold2_x + $hold_size - 1.0}] [expr {$row_d + 10.0}] [expr {$hold1_x + 1.0}] [expr {$row_d + 20.0}]
+rect m2 [expr {$rd_x + 0.5}] [expr {$row_c + 1.5}] [expr {$rd_x + 2.3}] [expr {$row_c + 4.5}]
+via2 [expr {$rd_x + 0.6}] [expr {$row_c + 2.7}] [expr {$rd_x + 2.2}] [expr {$row_c + 4.3}]
+via3 [expr {$rd_x + 0.6}] [expr {$row_c + 2.7}] [expr {$rd_x + 2.2}] [expr {$row_c + 4.3}]
+rect m4 [expr {$hold1_x + $hold_size - 1.0}] [expr {$row_c + 2.7}] [expr {$rd_x + 2.2}] [expr {$row_c + 4.3}]
+
+# hold switch in a p-tap ring on M0's ring, drains over to the plate on m3 and sources up
+# to the ring's top edge
+set hold_x 74.5
+set hold_y [expr {$y0 + 8.23}]
+set hold_length [expr {$hold_fingers * 0.48 + 0.29}]
+set finger_half [expr {0.5 * $finger_width}]
+set hold_switch_top [expr {$hold_y + $finger_width}]
+set hold_link [expr {$hold_x + $hold_length + 0.5}]
+fet xmhold n $hold_x $hold_y [list w $finger_width l 0.15 nf $hold_fingers]
+gate_bars n $hold_x $hold_y $finger_width 0.15 $hold_fingers $hold_x [expr {$hold_link + 0.4}]
+rect m1 $hold_link [expr {$hold_y - 0.96}] [expr {$hold_link + 0.4}] [expr {$hold_switch_top + 0.96}]
+ring p [expr {$hold_x - 1.6}] [expr {$hold_y - 1.6}] [expr {$hold_link + 1.8}] [expr {$hold_switch_top + 1.6}]
+rect m1 [expr {$hold_x + 0.5}] [expr {$y0 + 5.3}] [expr {$hold_x + 5.5}] [expr {$hold_y - 1.6}]
+for {set k 0} {$k <= $hold_fingers} {incr k} {
+    set x [strip_x $hold_x 0.15 $k]
+    if {$k % 2} {
+        strip_via $x [expr {$hold_y + 0.3}] [expr {$hold_y + $finger_half - 0.3}]
+    } else {
+        strip_via $x [expr {$hold_y + $finger_half + 0.3}] [expr {$hold_switch_top - 0.3}]
+    }
+}
+rect m2 [expr {$hold_x + 0.45}] [expr {$hold_y + 0.2}] [expr {$hold_x + $hold_length - 0.45}] [expr {$hold_y + $finger_half - 0.2}]
+via2 [expr {$hold_x + 0.6}] [expr {$hold_y + 0.45}] [expr {$hold_x + $hold_length - 0.6}] [expr {$hold_y + $finger_half - 0.45}]
+rect m3 [expr {$hold_x + 0.6}] [expr {$hold_y + 0.45}] [expr {$hold2_x + 0.5}] [expr {$hold_y + $finger_half - 0.45}]
+rect m2 [expr {$hold_x - 0.02}] [expr {$hold_y + $finger_half + 0.2}] [expr {$hold_x + $hold_length + 0.02}] [expr {$hold_switch_top + 1.85}]
+via1 [expr {$hold_x + 0.1}] [expr {$hold_switch_top + 1.47}] [expr {$hold_x + $hold_length - 0.1}] [expr {$hold_switch_top + 1.73}]
+
+# XRHOLD from the select line down into the gate link
+set hold_feed_x [expr {$hold_link + 2.85}]
+set hold_feed_y [expr {$hold_switch_top + 3.2}]
+set hold_feed_top [expr {$hold_feed_y + $gate_feed_length + 4.16}]
+device xrhold sky130_fd_pr__res_high_po_0p35 $hold_feed_x $hold_feed_y [list l $gate_feed_length guard 0]
+via1 [expr {$hold_link + 0.07}] [expr {$hold_switch_top + 0.4}] [expr {$hold_link + 0.33}] [expr {$hold_switch_top + 0.66}]
+rect m2 $hold_link [expr {$hold_switch_top + 0.35}] [expr {$hold_link + 0.4}] [expr {$hold_feed_y + 1.0}]
+rect m2 $hold_link [expr {$hold_feed_y + 0.5}] [expr {$hold_feed_x + 0.335}] [expr {$hold_feed_y + 1.0}]
+via1 [expr {$hold_feed_x + 0.045}] [expr {$hold_feed_y + 0.3}] [expr {$hold_feed_x + 0.305}] [expr {$hold_feed_y + 1.9}]
+via1 [expr {$hold_feed_x + 0.045}] [expr {$hold_feed_top - 1.9}] [expr {$hold_feed_x + 0.305}] [expr {$hold_feed_top - 0.3}]
+
+# XRHOLDBOT in five units folded at alternate ends, from the ring up to the plate's corner
+set hold_units 5
+set hold_unit_length [expr {$hold_bias_length / double($hold_units)}]
+set hold_chain_y [expr {$hold_switch_top + 2.5}]
+set hold_chain_top [expr {$hold_chain_y + $hold_unit_length + 4.16}]
+for {set k 0} {$k < $hold_units} {incr k} {
+    set x [expr {$hold_x + 0.5 + $k * 1.2}]
+    device xrholdbot[expr {$k + 1}] sky130_fd_pr__res_high_po_0p35 $x $hold_chain_y [list l $hold_unit_length guard 0]
+    if {$k < $hold_units - 1} {
+        set fold_y [expr {$k % 2 ? $hold_chain_y + 0.05 : $hold_chain_top - 0.5}]
+        rect m1 [expr {$x + 0.05}] $fold_y [expr {$x + 1.5}] [expr {$fold_y + 0.45}]
+    }
+}
+set chain_end [expr {$hold_x + 0.5 + ($hold_units - 1) * 1.2}]
+rect m1 [expr {$hold_x + 0.55}] [expr {$hold_switch_top + 1.35}] [expr {$hold_x + 0.8}] [expr {$hold_chain_y + 1.0}]
+via1 [expr {$chain_end - 0.15}] [expr {$hold_chain_top - 1.5}] [expr {$chain_end + 0.8}] [expr {$hold_chain_top - 0.9}]
+via2 [expr {$chain_end - 0.15}] [expr {$hold_chain_top - 1.5}] [expr {$chain_end + 0.8}] [expr {$hold_chain_top - 0.9}]
+rect m3 [expr {$chain_end - 0.15}] [expr {$hold_chain_top - 1.5}] [expr {$hold2_x + 0.5}] [expr {$hold_chain_top - 0.9}]
+
+# BYPASS BIAS STRIPE
+# Three rows of resistors above the iref strap, their vdd ends on the right finger:
+# XRBOTB and XRHOLDTOP, then XRTOPB, then the two feeds, which meet XCBIAS between them.
+# XRBOTB's right end lies on the vss riser that climbs from the hold switch to row E.
+set vss_x1 72.0
+set vss_x2 72.6
+set stripe_y1 [expr {$feed_y2 + 0.5}]
+set stripe_y2 [expr {$stripe_y1 + 1.4}]
+set stripe_y3 [expr {$stripe_y2 + 1.4}]
+set row_e [expr {$stripe_y3 + 1.6}]
+set hold_top_x [expr {$finger_right + 2.0 - $hold_bias_length - 4.16}]
+set bottom_x [expr {$hold_top_x - 0.68 - $bias_bottom_length - 4.16}]
+set supply_x [expr {$finger_right + 2.0 - $bias_top_length - 4.16}]
+set feed_out_x 84.0
+set feed_in_x [expr {$feed_out_x - 0.84 - $bias_feed_length - 4.16}]
+set feed_out_end [expr {$feed_out_x + $bias_feed_length + 4.16}]
+device xrbotb sky130_fd_pr__res_high_po_0p35 $bottom_x $stripe_y1 [list l $bias_bottom_length guard 0] 90
+device xrholdtop sky130_fd_pr__res_high_po_0p35 $hold_top_x $stripe_y1 [list l $hold_bias_length guard 0] 90
+device xrtopb sky130_fd_pr__res_high_po_0p35 $supply_x $stripe_y2 [list l $bias_top_length guard 0] 90
+device xrbiasin sky130_fd_pr__res_high_po_0p35 $feed_in_x $stripe_y3 [list l $bias_feed_length guard 0] 90
+device xrbiasout sky130_fd_pr__res_high_po_0p35 $feed_out_x $stripe_y3 [list l $bias_feed_length guard 0] 90
+
+# vdd ends up the right finger
+foreach y [list $stripe_y1 $stripe_y2] {
+    stack [expr {$finger_right + 0.2}] [expr {$y - 0.22}] [expr {$finger_right + 1.8}] [expr {$y + 0.28}]
+}
+rect m4 $finger_right $vdd_y2 [expr {$finger_right + 2.0}] [expr {$stripe_y2 + 0.28}]
+
+# XRHOLDTOP's left end down to the hold chain's top
+rect m1 [expr {$hold_top_x + 0.5}] [expr {$stripe_y1 + 0.05}] [expr {$chain_end + 0.8}] [expr {$stripe_y1 + 0.3}]
+rect m1 [expr {$chain_end + 0.55}] [expr {$hold_chain_top - 1.5}] [expr {$chain_end + 0.8}] [expr {$stripe_y1 + 0.3}]
+
+# path_bias from XRTOPB's and XRBOTB's left ends along an m2 wire over XRTOPB to the feeds
+via1 [expr {$supply_x + 0.3}] [expr {$stripe_y2 + 0.045}] [expr {$supply_x + 1.7}] [expr {$stripe_y2 + 0.305}]
+via1 [expr {$bottom_x + 0.3}] [expr {$stripe_y1 + 0.045}] [expr {$bottom_x + 1.7}] [expr {$stripe_y1 + 0.305}]
+rect m2 [expr {$bottom_x + 0.2}] [expr {$stripe_y1 - 0.05}] [expr {$bottom_x + 1.8}] [expr {$stripe_y2 + 0.4}]
+rect m2 [expr {$supply_x + 0.2}] [expr {$stripe_y2 - 0.05}] [expr {$feed_out_x + 0.6}] [expr {$stripe_y2 + 0.4}]
+rect m2 [expr {$feed_out_x + 0.2}] [expr {$stripe_y2 - 0.05}] [expr {$feed_out_x + 0.6}] [expr {$stripe_y3 + 0.4}]
+via1 [expr {$feed_out_x + 0.25}] [expr {$stripe_y3 + 0.045}] [expr {$feed_out_x + 0.55}] [expr {$stripe_y3 + 0.305}]
+rect m1 [expr {$feed_out_x - 1.5}] [expr {$stripe_y3 + 0.05}] [expr {$feed_out_x + 0.6}] [expr {$stripe_y3 + 0.3}]
+stack [expr {$feed_out_x - 2.7}] [expr {$stripe_y3 - 0.22}] [expr {$feed_out_x - 1.7}] [expr {$stripe_y3 + 0.28}]
+rect m4 [expr {$feed_out_x - 2.7}] [expr {$stripe_y3 - 0.22}] [expr {$feed_out_x - 2.0}] [expr {$row_e + 1.0}]
+
+# BYPASS OUTPUT BLOCKS
+# XCOUT1 and XCOUT2 take row E over the hold capacitors. Their bottom plates share one m3
+# plate on rf_out, which the tap wire reaches on m4 through XCOUT1's strip, and their top
+# plates are joined under XCOUT2's strip.
+set cout_pitch [expr {$cout_size + 3.06}]
+set cout1_x [expr {$tap_x1 - $cout_size - 1.86}]
+set cout2_x [expr {$cout1_x - $cout_pitch}]
+device xcout1 sky130_fd_pr__cap_mim_m3_1 $cout1_x $row_e [list w $cout_size l $cout_size]
+device xcout2 sky130_fd_pr__cap_mim_m3_1 $cout2_x $row_e [list w $cout_size l $cout_size]
+rect m3 $cout2_x $row_e [expr {$cout1_x + $cout_size + 1.86}] [expr {$row_e + $cout_size + 0.4}]
+rect m4 [expr {$cout2_x + $cout_size - 3.0}] [expr {$row_e - 1.0}] [expr {$cout2_x + $cout_size}] [expr {$row_e + 1.5}]
+rect m4 [expr {$cout1_x + 0.4}] [expr {$row_e - 1.0}] [expr {$cout1_x + 3.4}] [expr {$row_e + 1.5}]
+rect m4 [expr {$cout2_x + $cout_size - 3.0}] [expr {$row_e - 1.0}] [expr {$cout1_x + 3.4}] [expr {$row_e - 0.4}]
+via3 [expr {$tap_x1 + 0.05}] [expr {$divider_top - 4.6}] [expr {$tap_x2 - 0.05}] [expr {$divider_top - 3.0}]
+rect m4 [expr {$cout1_x + $cout_size + 1.36}] [expr {$divider_top - 4.7}] $tap_x2 [expr {$row_e + 1.0}]
+stack [expr {$feed_out_end - 1.7}] [expr {$stripe_y3 - 0.22}] [expr {$feed_out_end - 0.7}] [expr {$stripe_y3 + 0.28}]
+rect m4 [expr {$feed_out_end - 1.7}] [expr {$stripe_y3 - 0.22}] [expr {$feed_out_end - 0.7}] [expr {$row_e + 1.0}]
+
+# BYPASS INPUT BLOCK
+# XCIN sits over the rf_in pad, its top plate on the pad's strap and the strip of its
+# bottom plate on path_in, which climbs to row E and runs across to the switch.
+set cin_x 1.0
+set cin_y 163.0
+set cin_strip [expr {$cin_x + $cin_width + 1.36}]
+device xcin sky130_fd_pr__cap_mim_m3_1 $cin_x $cin_y [list w $cin_width l $cin_length]
+set rf_in_x1 [lindex $esd_in 0]
+set rf_in_x2 [lindex $esd_in 1]
+rect m2 $rf_in_x1 157.0 $rf_in_x2 161.0
+via2 [expr {$rf_in_x1 + 0.1}] 159.9 [expr {$rf_in_x2 - 0.1}] 160.9
+via3 [expr {$rf_in_x1 + 0.1}] 159.9 [expr {$rf_in_x2 - 0.1}] 160.9
+rect m4 [expr {$rf_in_x1 + 0.05}] 159.85 [expr {$rf_in_x2 - 0.05}] [expr {$cin_y + 1.0}]
+rect m4 [expr {$rf_in_x1 + 0.05}] [expr {$cin_y + 0.3}] [expr {$cin_x + 2.0}] [expr {$cin_y + 1.0}]
+stack [expr {$feed_in_x + 0.3}] [expr {$stripe_y3 - 0.22}] [expr {$feed_in_x + 1.2}] [expr {$stripe_y3 + 0.28}]
+rect m4 [expr {min($cin_strip, $feed_in_x + 0.3)}] [expr {$stripe_y3 - 0.3}] [expr {max($cin_strip + 0.48, $feed_in_x + 1.2)}] [expr {$stripe_y3 + 0.36}]
+
+# SWITCH TEE AND SERIES RESISTORS
+# XCBIAS sits in row E left of the output blocks. The tee stands further left in one
+# p-tap ring, with the path in line from the bottom up: path_in on XMSW1's lower half,
+# the tee across XMSW1's upper half and XMSW2's lower half, and path_mid on XMSW2's upper
+# half, which rises to the series resistors. XMSHUNT sits right of the tee. XRSWITCH1
+# lies under the ring and XRSWITCH2 stands right of it, both with their select ends on
+# the select riser.
+set cbias_x [expr {$cout2_x - $cbias_size - 3.08}]
+device xcbias sky130_fd_pr__cap_mim_m3_1 $cbias_x $row_e [list w $cbias_size l $cbias_size]
+rect m3 $vss_x1 $row_e [expr {$cbias_x + 0.2}] [expr {$row_e + 1.2}]
+via1 $vss_x1 [expr {$row_e + 0.2}] $vss_x2 [expr {$row_e + 1.0}]
+via2 $vss_x1 [expr {$row_e + 0.2}] $vss_x2 [expr {$row_e + 1.0}]
+
+# The two gates are separate nets, so XMSW1 is strapped along its bottom and XMSW2 along
+# its top, and no gate strap runs between them. XMSW2 is set one strip right of XMSW1, so
+# that the ends of its path_mid strips face tee strips of XMSW1.
+set series_length [expr {$series_fingers * 0.48 + 0.29}]
+set lower_x 49.0
+set lower_y [expr {$row_e + 4.2}]
+set lower_top [expr {$lower_y + $finger_width}]
+set upper_x [expr {$lower_x + 0.48}]
+set upper_y [expr {$lower_top + 2.4}]
+set upper_top [expr {$upper_y + $finger_width}]
+set strap_end [expr {$upper_x + $series_length + 0.6}]
+fet xmsw1 n $lower_x $lower_y [list w $finger_width l 0.15 nf $series_fingers]
+fet xmsw2 n $upper_x $upper_y [list w $finger_width l 0.15 nf $series_fingers]
+gate_bars n $lower_x $lower_y $finger_width 0.15 $series_fingers $lower_x $strap_end bottom
+gate_bars n $upper_x $upper_y $finger_width 0.15 $series_fingers $upper_x $strap_end top
+for {set k 0} {$k <= $series_fingers} {incr k} {
+    set lower_strip [strip_x $lower_x 0.15 $k]
+    set upper_strip [strip_x $upper_x 0.15 $k]
+    if {$k % 2} {
+        strip_via $lower_strip [expr {$lower_y + 0.3}] [expr {$lower_y + $finger_half - 0.3}]
+        strip_via $upper_strip [expr {$upper_y + $finger_half + 0.3}] [expr {$upper_top - 0.3}]
+    } else {
+        strip_via $lower_strip [expr {$lower_y + $finger_half + 0.3}] [expr {$lower_top - 0.3}]
+        strip_via $upper_strip [expr {$upper_y + 0.3}] [expr {$upper_y + $finger_half - 0.3}]
+    }
+}
+
+# The generator's gate contacts at the unstrapped ends are too small for met1.6 alone,
+# so each gets an m1 stub into the gap. XMSW1 has them on its odd fingers, XMSW2 on its
+# even ones.
+for {set k 0} {$k < $series_fingers} {incr k} {
+    if {$k % 2} {
+        set x [expr {$lower_x + 0.385 + 0.48 * $k}]
+        rect m1 [expr {$x - 0.145}] [expr {$lower_top + 0.16}] [expr {$x + 0.145}] [expr {$lower_top + 0.61}]
+    } else {
+        set x [expr {$upper_x + 0.385 + 0.48 * $k}]
+        rect m1 [expr {$x - 0.145}] [expr {$upper_y - 0.61}] [expr {$x + 0.145}] [expr {$upper_y - 0.16}]
+    }
+}
+
+# tee on one sheet between the two switches
+rect m2 [expr {$lower_x - 0.02}] [expr {$lower_y + $finger_half + 0.2}] [expr {$upper_x + $series_length + 0.02}] [expr {$upper_y + $finger_half - 0.2}]
+
+# XMSHUNT
+set shunt_length [expr {$shunt_fingers * 0.48 + 0.29}]
+set shunt_x [expr {$upper_x + $series_length + 1.3}]
+set shunt_y [expr {$lower_y + 4.0}]
+set shunt_top [expr {$shunt_y + $finger_width}]
+set shunt_link [expr {$shunt_x + $shunt_length + 0.5}]
+set ring_x2 [expr {$shunt_link + 1.8}]
+set ring_y1 [expr {$lower_y - 1.6}]
+fet xmshunt n $shunt_x $shunt_y [list w $finger_width l 0.15 nf $shunt_fingers]
+gate_bars n $shunt_x $shunt_y $finger_width 0.15 $shunt_fingers $shunt_x [expr {$shunt_link + 0.4}]
+rect m1 $shunt_link [expr {$shunt_y - 0.96}] [expr {$shunt_link + 0.4}] [expr {$shunt_top + 0.96}]
+ring p [expr {$lower_x - 1.6}] $ring_y1 $ring_x2 [expr {$upper_top + 1.6}]
+for {set k 0} {$k <= $shunt_fingers} {incr k} {
+    set x [strip_x $shunt_x 0.15 $k]
+    if {$k % 2} {
+        strip_via $x [expr {$shunt_y + $finger_half + 0.3}] [expr {$shunt_top - 0.3}]
+    } else {
+        strip_via $x [expr {$shunt_y + 0.3}] [expr {$shunt_y + $finger_half - 0.3}]
+    }
+}
+
+# drain strap from the tee sheet, sources down to the ring's lower edge
+rect m2 [expr {$upper_x + $series_length}] [expr {$shunt_y + $finger_half + 0.2}] [expr {[strip_x $shunt_x 0.15 1] + 0.16}] [expr {$shunt_top - 0.2}]
+rect m2 [expr {$shunt_x - 0.02}] [expr {$ring_y1 - 0.2}] [expr {$shunt_x + $shunt_length + 0.02}] [expr {$shunt_y + $finger_half - 0.2}]
+via1 [expr {$shunt_x + 0.1}] [expr {$ring_y1 - 0.13}] [expr {$shunt_x + $shunt_length - 0.1}] [expr {$ring_y1 + 0.13}]
+
+# vss riser from the hold switch's ring to this one
+rect m1 $vss_x1 [expr {$hold_switch_top + 1.35}] $vss_x2 [expr {$ring_y1 + 0.25}]
+rect m1 $vss_x1 [expr {$hold_switch_top + 1.35}] [expr {$hold_x - 1.35}] [expr {$hold_switch_top + 1.85}]
+rect m1 $ring_x2 [expr {$ring_y1 - 0.25}] $vss_x2 [expr {$ring_y1 + 0.25}]
+
+# path_in on XMSW1's odd strips, in on m4 from XCIN's strip
+rect m2 [expr {$lower_x + 0.45}] [expr {$lower_y + 0.2}] [expr {$lower_x + $series_length - 0.45}] [expr {$lower_y + $finger_half - 0.2}]
+via2 [expr {$lower_x + 0.6}] [expr {$lower_y + 0.45}] [expr {$lower_x + $series_length - 0.6}] [expr {$lower_y + $finger_half - 0.45}]
+via3 [expr {$lower_x + 0.6}] [expr {$lower_y + 0.45}] [expr {$lower_x + $series_length - 0.6}] [expr {$lower_y + $finger_half - 0.45}]
+rect m4 $cin_strip [expr {$cin_y + $cin_length}] [expr {$cin_strip + 0.48}] [expr {$lower_y + 1.4}]
+rect m4 $cin_strip [expr {$lower_y + 0.9}] [expr {$lower_x + 1.5}] [expr {$lower_y + 1.4}]
+
+# XRSWITCH1 under the ring: XMSW1's strap at its left end, select at its right end
+set select_left [expr {$vss_x1 - 2.0}]
+set gate_in_x [expr {$strap_end - 1.0}]
+set gate_in_y [expr {$row_e + 0.3}]
+device xrswitch1 sky130_fd_pr__res_high_po_0p35 $gate_in_x $gate_in_y [list l $gate_feed_length guard 0] 90
+via1 [expr {$gate_in_x + 0.3}] [expr {$gate_in_y + 0.045}] [expr {$gate_in_x + 1.1}] [expr {$gate_in_y + 0.305}]
+rect m2 [expr {$gate_in_x + 0.2}] [expr {$gate_in_y - 0.05}] [expr {$gate_in_x + 1.2}] [expr {$gate_in_y + 0.4}]
+rect m2 [expr {$strap_end - 0.45}] [expr {$gate_in_y - 0.05}] [expr {$strap_end - 0.05}] [expr {$lower_y - 0.4}]
+via1 [expr {$strap_end - 0.38}] [expr {$lower_y - 0.74}] [expr {$strap_end - 0.12}] [expr {$lower_y - 0.48}]
+stack $select_left [expr {$gate_in_y - 0.22}] [expr {$select_left + 0.8}] [expr {$gate_in_y + 0.28}]
+# with fewer series fingers the select head stops short of the riser: a stack on the head
+# and an m4 bar across to the riser
+set select_head [expr {$gate_in_x + 12.95}]
+if {$select_head < $select_left} {
+    stack $select_head [expr {$gate_in_y - 0.22}] [expr {$select_head + 0.8}] [expr {$gate_in_y + 0.28}]
+    rect m4 $select_head [expr {$gate_in_y - 0.22}] [expr {$select_left + 0.8}] [expr {$gate_in_y + 0.28}]
+}
+
+# XRSWITCH2 right of the ring: select at its lower end, XMSW2's strap at its upper end
+set switch_feed_x [expr {$vss_x1 - 1.7}]
+set switch_feed_top [expr {$upper_top + 1.5}]
+set switch_feed_y [expr {$switch_feed_top - $gate_feed_length - 4.16}]
+device xrswitch2 sky130_fd_pr__res_high_po_0p35 $switch_feed_x $switch_feed_y [list l $gate_feed_length guard 0]
+via1 [expr {$switch_feed_x + 0.045}] [expr {$switch_feed_top - 1.9}] [expr {$switch_feed_x + 0.305}] [expr {$switch_feed_top - 0.3}]
+rect m2 [expr {$switch_feed_x - 0.05}] [expr {$upper_top + 0.35}] [expr {$switch_feed_x + 0.4}] [expr {$switch_feed_top - 0.3}]
+rect m2 [expr {$strap_end - 0.45}] [expr {$upper_top + 0.35}] [expr {$switch_feed_x + 0.4}] [expr {$upper_top + 0.75}]
+via1 [expr {$strap_end - 0.38}] [expr {$upper_top + 0.42}] [expr {$strap_end - 0.12}] [expr {$upper_top + 0.68}]
+stack [expr {$switch_feed_x - 0.15}] [expr {$switch_feed_y + 0.25}] [expr {$switch_feed_x + 0.5}] [expr {$switch_feed_y + 0.9}]
+
+# series resistors over the ring: path_mid on the lower heads, path_out on the upper ones,
+# which reach XCOUT2's top plate on m4
+set series_y [expr {$upper_top + 3.1}]
+set series_top [expr {$series_y + $path_length + 4.16}]
+set series_x1 [expr {$upper_x - 1.0}]
+set series_x2 [expr {$series_x1 + 6.2}]
+device xrpath1 sky130_fd_pr__res_high_po_5p73 $series_x1 $series_y [list l $path_length guard 0]
+device xrpath2 sky130_fd_pr__res_high_po_5p73 $series_x2 $series_y [list l $path_length guard 0]
+foreach x [list $series_x1 $series_x2] {
+    via1 [expr {$x + 0.3}] [expr {$series_y + 0.4}] [expr {$x + 5.4}] [expr {$series_y + 1.7}]
+    via1 [expr {$x + 0.3}] [expr {$series_top - 1.7}] [expr {$x + 5.4}] [expr {$series_top - 0.4}]
+}
+rect m2 [expr {$upper_x + 0.45}] [expr {$upper_y + $finger_half + 0.2}] [expr {$upper_x + $series_length - 0.45}] [expr {$series_y + 1.8}]
+rect m2 $series_x1 [expr {$series_y + 0.3}] [expr {$series_x2 + 5.73}] [expr {$series_y + 1.8}]
+rect m2 $series_x1 [expr {$series_top - 1.8}] [expr {$series_x2 + 5.73}] [expr {$series_top - 0.3}]
+via2 [expr {$series_x2 + 4.6}] [expr {$series_top - 1.65}] [expr {$series_x2 + 5.6}] [expr {$series_top - 0.45}]
+via3 [expr {$series_x2 + 4.6}] [expr {$series_top - 1.65}] [expr {$series_x2 + 5.6}] [expr {$series_top - 0.45}]
+rect m4 [expr {$series_x2 + 4.6}] [expr {$series_top - 1.65}] [expr {$cout2_x + 1.5}] [expr {$series_top - 0.45}]
+
+# SELECT LINES
+# sel_bypass runs on m2 above the hold capacitors from the right edge, past the cut-off
+# column and XRHOLD, to a stack left of the hold chain whose m4 rises past XRSWITCH1 to
+# XRSWITCH2. sel_bypass_n runs on m2 just under row E, from the right edge to XMSHUNT's
+# gate link.
+set select_y1 [expr {$hold_top + 0.15}]
+set select_y2 [expr {$select_y1 + 0.4}]
+rect m2 $select_left $select_y1 197.16 $select_y2
+via2 $select_x1 $select_y1 $select_x2 $select_y2
+rect m3 $select_x1 [expr {$off_y + 1.32}] $select_x2 $select_y2
+rect m2 $hold_feed_x [expr {$hold_feed_top - 1.9}] [expr {$hold_feed_x + 0.4}] $select_y2
+rect m2 $select_left [expr {$select_y1 - 2.6}] [expr {$select_left + 0.5}] $select_y2
+stack $select_left [expr {$select_y1 - 2.6}] [expr {$select_left + 0.8}] [expr {$select_y1 - 1.8}]
+rect m4 $select_left [expr {$select_y1 - 2.6}] [expr {$select_left + 0.8}] [expr {$switch_feed_y + 0.9}]
+label_port sel_bypass metal2 196.16 $select_y1 197.16 $select_y2
+
+set select_n_y1 [expr {$row_e - 1.0}]
+set select_n_y2 [expr {$select_n_y1 + 0.4}]
+rect m2 $shunt_link $select_n_y1 197.16 $select_n_y2
+rect m2 $shunt_link $select_n_y1 [expr {$shunt_link + 0.4}] [expr {$shunt_y - 0.6}]
+via1 [expr {$shunt_link + 0.07}] [expr {$shunt_y - 0.9}] [expr {$shunt_link + 0.33}] [expr {$shunt_y - 0.64}]
+label_port sel_bypass_n metal2 196.16 $select_n_y1 197.16 $select_n_y2
 
 # PORTS AND OUTPUT
 port makeall

@@ -19,6 +19,11 @@ set two_tone_step 5e-12
 set two_tone_backoff 30                     ;# dB below the fitted IIP3
 set model_nf_tolerance 0.05                 ;# dB
 
+# At -35 and -25 dBm the bypass path's third-order term lies below the fit's own error
+# (design review, case P5), so its fit runs 20 dB higher.
+set bypass_fit_levels {-15 -5}
+set bypass_check_level -10
+
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set (the bench runs under signoff)"
@@ -34,6 +39,27 @@ proc write_file {path text} {
 
 proc level_name {dbm} {
     string map {- m} $dbm
+}
+
+proc mode_suffix {mode} {
+    switch -- $mode {
+        normal { return "" }
+        bypass { return _bypass }
+        default { error "unknown mode $mode (normal or bypass)" }
+    }
+}
+
+# MODEL_TONE_RELTOL sets the tone decks' reltol. Unset or empty, the decks carry no option
+# and run at the simulator's default.
+proc tone_reltol {} {
+    if {![info exists ::env(MODEL_TONE_RELTOL)] || $::env(MODEL_TONE_RELTOL) eq ""} {
+        return ""
+    }
+    set value $::env(MODEL_TONE_RELTOL)
+    if {![string is double -strict $value] || !($value > 0 && $value < 1)} {
+        error "MODEL_TONE_RELTOL is $value, not a tolerance between 0 and 1"
+    }
+    return $value
 }
 
 # NGSPICE
@@ -74,29 +100,46 @@ proc echoed_figures {text names source} {
     return $figures
 }
 
-proc deck_head {title} {
+proc deck_head {title {mode normal}} {
+    switch -- $mode {
+        normal {
+            set selects "* normal mode: every select low
+.param bias_level=0 det_level=0 bypass_level=0"
+        }
+        bypass {
+            set selects "* bypass: the bypass select at the supply, the others low
+.param bias_level=0 det_level=0 bypass_level={vdd}"
+            append title ", bypass"
+        }
+        default {
+            error "unknown mode $mode (normal or bypass)"
+        }
+    }
     return "$title
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .include $::root/benches/kagrel_macro.inc
 
 * MODE SELECTS
-* normal mode: every select low
-.param bias_level=0 det_level=0
+$selects
 Vdd supply 0 {vdd}
 "
 }
 
 # TRANSISTOR TONES
-proc tone_gain {dbm} {
+proc tone_gain {dbm {mode normal}} {
     global frequency steps_per_period tone_periods window_periods directory
     set amplitude [fit::incident_amplitude $dbm]
     set step [expr {1.0/($frequency*$steps_per_period)}]
     set stop [expr {$tone_periods/$frequency}]
-    set name tone_[level_name $dbm]
+    set name tone_[level_name $dbm][mode_suffix $mode]
     set table [file join $directory $name.txt]
 
-    set deck [deck_head "Kagrel single tone at $dbm dBm available, whole macro"]
+    set deck [deck_head "Kagrel single tone at $dbm dBm available, whole macro" $mode]
+    set reltol [tone_reltol]
+    if {$reltol ne ""} {
+        append deck ".option reltol=$reltol\n"
+    }
     append deck [format {
 * PORTS
 * the source emf is twice the incident wave
@@ -131,10 +174,36 @@ wrdata %s v(sig) v(port2)
     fit::cdiv $output $incident
 }
 
+# TRANSISTOR FIT
+proc transistor_fit {levels check_level {mode normal}} {
+    set suffix [mode_suffix $mode]
+    lassign $levels low high
+    set low_gain [tone_gain $low $mode]
+    set high_gain [tone_gain $high $mode]
+    set check_gain [tone_gain $check_level $mode]
+    set fit [fit::solve $low $low_gain $high $high_gain]
+    set coefficients [fit::coefficients $fit]
+    set check_error [fit::check_error $fit $check_level $check_gain]
+    set a1 [dict get $coefficients a1]
+    set a3 [dict get $coefficients a3]
+    show a1$suffix $a1
+    show a3$suffix $a3
+    show g3_angle${suffix}_deg [dict get $coefficients angle_deg]
+    show check_error$suffix $check_error
+    # A bypass miss is left to its own row, so that it cannot cost the normal-mode figures.
+    if {$mode eq "normal" && $check_error > $fit::check_tolerance} {
+        error [format "the fit misses the %s dBm run by %.3g of its third-order term (at most %.3g)" \
+            $check_level $check_error $fit::check_tolerance]
+    }
+    set iip3 [fit::cubic_iip3_dbm $a1 $a3]
+    show fitted_iip3${suffix}_dbm $iip3
+    dict create a1 $a1 a3 $a3 iip3_dbm $iip3
+}
+
 # TRANSISTOR NOISE AND GAIN
-proc transistor_small_signal {} {
+proc transistor_small_signal {{mode normal}} {
     global frequency directory
-    set deck [deck_head "Kagrel noise figure and gain at 2.44 GHz, whole macro"]
+    set deck [deck_head "Kagrel noise figure and gain at 2.44 GHz, whole macro" $mode]
     append deck [format {
 * PORTS
 * noiseless port resistors, so the noise figure is referred to 50 ohm at 290 K
@@ -157,19 +226,28 @@ echo "gain_db = $&gain_db"
 .endc
 .end
 } $frequency]
-    set path [file join $directory small_signal.sp]
+    set path [file join $directory small_signal[mode_suffix $mode].sp]
     write_file $path $deck
     echoed_figures [run_ngspice $path] {m0_id_ma nf_db gain_db} [file tail $path]
 }
 
 # MODEL
-proc model_runs {osdi a1 a3 nf_db tone_dbm} {
+# The card is a dict of model parameters. The bypass run carries the normal set as well,
+# so that only the bypass parameter selects the set that runs.
+proc model_runs {osdi card tone_dbm} {
     global frequency directory two_tone_frequencies product_frequencies two_tone_window two_tone_step
     set emf [expr {2.0*[fit::incident_amplitude $tone_dbm]}]
     lassign $two_tone_frequencies first second
-    set table [file join $directory two_tone.txt]
+    set mode [expr {[dict exists $card bypass] && [dict get $card bypass] ? "bypass" : "normal"}]
+    set suffix [mode_suffix $mode]
+    set table [file join $directory two_tone$suffix.txt]
+    set title "Kagrel model: gain, noise figure and two tones at $tone_dbm dBm each"
+    if {$mode eq "bypass"} {
+        append title ", bypass"
+    }
+    set parameters [join [lmap {name value} $card {format %s=%.9g $name $value}]]
 
-    set deck [format {Kagrel model: gain, noise figure and two tones at %s dBm each
+    set deck [format {%s
 
 * PORTS
 Vsig sig 0 dc 0 ac 1 sin(0 %.9g %.9g)
@@ -179,7 +257,7 @@ Rload port2 0 50 noisy=0
 
 * MODEL
 N1 port1 port2 0 kagrel
-.model kagrel kagrel_lna a1=%.9g a3=%.9g nf_db=%.9g
+.model kagrel kagrel_lna %s
 
 .control
 pre_osdi %s
@@ -199,10 +277,10 @@ set wr_vecnames
 wrdata %s v(port2)
 .endc
 .end
-} $tone_dbm $emf $first $emf $second $a1 $a3 $nf_db $osdi \
+} $title $emf $first $emf $second $parameters $osdi \
         $frequency $frequency $frequency $frequency \
         $two_tone_step $two_tone_window $two_tone_step $table]
-    set path [file join $directory model.sp]
+    set path [file join $directory model$suffix.sp]
     write_file $path $deck
     set figures [echoed_figures [run_ngspice $path] {model_gain_db model_nf_db} [file tail $path]]
 
@@ -231,6 +309,7 @@ proc show {name value} {
 
 proc main {} {
     global root directory fit_levels check_level two_tone_backoff model_nf_tolerance
+    global bypass_fit_levels bypass_check_level
     set root [pwd]
     foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
         environment $name
@@ -254,25 +333,10 @@ setcs sourcepath = ( \$sourcepath $root )
     # FIT
     # complex gains at two levels well below P1dB and a check at a third, as the design
     # review's cases R5 and S1 require
-    lassign $fit_levels low high
-    set low_gain [tone_gain $low]
-    set high_gain [tone_gain $high]
-    set check_gain [tone_gain $check_level]
-    set fit [fit::solve $low $low_gain $high $high_gain]
-    set coefficients [fit::coefficients $fit]
-    set check_error [fit::check_error $fit $check_level $check_gain]
+    set coefficients [transistor_fit $fit_levels $check_level]
     set a1 [dict get $coefficients a1]
     set a3 [dict get $coefficients a3]
-    show a1 $a1
-    show a3 $a3
-    show g3_angle_deg [dict get $coefficients angle_deg]
-    show check_error $check_error
-    if {$check_error > $fit::check_tolerance} {
-        error [format "the fit misses the %s dBm run by %.3g of its third-order term (at most %.3g)" \
-            $check_level $check_error $fit::check_tolerance]
-    }
-    set fitted_iip3 [fit::cubic_iip3_dbm $a1 $a3]
-    show fitted_iip3_dbm $fitted_iip3
+    set fitted_iip3 [dict get $coefficients iip3_dbm]
 
     # TRANSISTORS, SMALL SIGNAL
     set small_signal [transistor_small_signal]
@@ -284,7 +348,7 @@ setcs sourcepath = ( \$sourcepath $root )
 
     # MODEL
     set tone_dbm [expr {min(-30.0, floor($fitted_iip3) - $two_tone_backoff)}]
-    set model [model_runs $osdi $a1 $a3 $nf_db $tone_dbm]
+    set model [model_runs $osdi [dict create a1 $a1 a3 $a3 nf_db $nf_db] $tone_dbm]
     show two_tone_dbm $tone_dbm
     show model_gain_db [dict get $model model_gain_db]
     show model_nf_db [dict get $model model_nf_db]
@@ -293,6 +357,36 @@ setcs sourcepath = ( \$sourcepath $root )
     }
     show iip3_dbm [dict get $model iip3_dbm]
     show gain_error_db [expr {abs([dict get $model model_gain_db] - $transistor_gain_db)}]
+
+    # BYPASS FIT
+    set coefficients [transistor_fit $bypass_fit_levels $bypass_check_level bypass]
+    set a1_bypass [dict get $coefficients a1]
+    set a3_bypass [dict get $coefficients a3]
+    set fitted_iip3_bypass [dict get $coefficients iip3_dbm]
+
+    # BYPASS SMALL SIGNAL
+    set small_signal [transistor_small_signal bypass]
+    set nf_bypass_db [dict get $small_signal nf_db]
+    set transistor_gain_bypass_db [dict get $small_signal gain_db]
+    show nf_bypass_db $nf_bypass_db
+    show transistor_gain_bypass_db $transistor_gain_bypass_db
+
+    # BYPASS MODEL
+    # The normal run's backoff without its cap at -30 dBm. Capped, the products of a bypass
+    # IIP3 near +8 dBm would come out under 1 uV, below ngspice's vntol.
+    set tone_dbm [expr {floor($fitted_iip3_bypass) - $two_tone_backoff}]
+    set card [dict create a1 $a1 a3 $a3 nf_db $nf_db \
+        bypass 1 a1_bypass $a1_bypass a3_bypass $a3_bypass nf_db_bypass $nf_bypass_db]
+    set model [model_runs $osdi $card $tone_dbm]
+    show two_tone_bypass_dbm $tone_dbm
+    show model_gain_bypass_db [dict get $model model_gain_db]
+    show model_nf_bypass_db [dict get $model model_nf_db]
+    if {abs([dict get $model model_nf_db] - $nf_bypass_db) > $model_nf_tolerance} {
+        error [format "the model's noise figure in bypass is %.4g dB against %.4g dB fitted" \
+            [dict get $model model_nf_db] $nf_bypass_db]
+    }
+    show bypass_iip3_dbm [dict get $model iip3_dbm]
+    show bypass_gain_error_db [expr {abs([dict get $model model_gain_db] - $transistor_gain_bypass_db)}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

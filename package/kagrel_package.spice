@@ -1,7 +1,7 @@
 .subckt kagrel_package port1 port2 supply rf_in gate src drain rf_out iref test_pin vdd vss
 * values from the sizing script at tt, fixed for every corner
-+ cdc_in=15p cm=2.065p lm=4.248n lbond_gate=1.0n lbond_src=0.7136n
-+ ld=4.204n lbond_out=1.0n cdc_out=15p
++ cdc_in=15p cm=2.091p lm=4.155n lbond_gate=1.0n lbond_src=0.7220n
++ ld=3.893n lbond_out=1.0n cdc_out=15p
 .param f0=2.44e9 w0={2*3.141592653589793*f0}
 .param qspiral=8 qbond=30 qcoil=30 qcap=100
 
@@ -41,7 +41,7 @@ RLS2 ls2_loss 0 {w0*lbond_src/qbond}
 * Tables", the section on parallel filaments of equal length. The values are the
 * sizing script's source_bond_k and supply_bond_k. KSRC must be retyped with lbond_src,
 * because M grows with the length.
-KSRC LS1 LS2 0.4097
+KSRC LS1 LS2 0.4118
 KVDD LVDD1 LVDD2 0.4714
 KVSS LVSS1 LVSS2 0.4714
 

@@ -44,9 +44,12 @@ module kagrel_testctl (
     input  logic test_data,
     input  logic test_load,
     input  logic test_rst_n,
+    input  logic bypass,  // gain step from the AGC, asynchronous to test_clk
     output logic sel_bias,
     output logic sel_det,
-    output logic det_en
+    output logic det_en,
+    output logic sel_bypass,
+    output logic sel_bypass_n  // high in normal mode, drives the shunt switch
 );
 
     logic bias_mode;
@@ -66,5 +69,13 @@ module kagrel_testctl (
     sky130_fd_sc_hd__buf_2 bias_driver (.A(bias_mode), .X(sel_bias));
     sky130_fd_sc_hd__buf_2 detector_driver (.A(detector_mode), .X(sel_det));
     sky130_fd_sc_hd__buf_2 enable_driver (.A(detector_mode), .X(det_en));
+
+    // BYPASS DRIVERS
+    // The AGC switches the gain step within a packet preamble, so bypass goes straight to the
+    // switches and never through the serial register. The switch and hold gates load
+    // sel_bypass beyond the limit of a buf_2, so its driver is a buf_4.
+    // The inverter is fed from bypass, not from sel_bypass, to keep both selects one cell deep.
+    sky130_fd_sc_hd__buf_4 bypass_driver (.A(bypass), .X(sel_bypass));
+    sky130_fd_sc_hd__inv_2 bypass_inverter (.A(bypass), .Y(sel_bypass_n));
 
 endmodule

@@ -77,6 +77,7 @@ set operating_point_names {
     gm cgg cgd gds gm1 gmb1 cd1 gd1 gamma_eff
     cesd_in_vss gesd_in_vss cesd_in_vdd gesd_in_vdd cesd_tap_vss gesd_tap_vss cesd_tap_vdd gesd_tap_vdd
     cdet_drain gdet_drain mim_cap poly_res
+    cbyp_in gbyp_in cbyp_tap gbyp_tap cbyp_drain gbyp_drain
 }
 
 # Y-parameters of M0 (y0) and M1 (y1) at 2.44 GHz, gate, drain, source and body.
@@ -90,6 +91,9 @@ foreach device {y0 y1} {
         }
     }
 }
+
+# The bypass cell's coupling from rf_in to the tap carries a sign as well
+lappend admittance_names cbyp_through gbyp_through
 
 proc require_present {values names source} {
     foreach name $names {
@@ -282,6 +286,7 @@ proc network {parameters op design {f ""}} {
     lappend elements [list admittance pad_in rf_in 0 $pad {} $kelvin]
     lappend elements [list admittance esd_in_vss rf_in vss [measured $op gesd_in_vss cesd_in_vss $w] pad_esd $kelvin]
     lappend elements [list admittance esd_in_vdd rf_in vdd [measured $op gesd_in_vdd cesd_in_vdd $w] pad_esd $kelvin]
+    lappend elements [list admittance bypass_in rf_in vss [measured $op gbyp_in cbyp_in $w] bypass $kelvin]
 
     # trace and any spiral, then M0's gate resistance
     if {[dict get $design lg] > 0} {
@@ -310,6 +315,8 @@ proc network {parameters op design {f ""}} {
         [expr {-1.0/($w*$cap_scale*[dict get $parameters cascode_bypass])}]] cascode $kelvin]
     lappend elements [list admittance cascode_bias cas vdd [list [expr {1.0/($res_scale*[dict get $parameters cascode_bias_resistor])}] 0.0] cascode $kelvin]
     lappend elements [list admittance detector drain vss [measured $op gdet_drain cdet_drain $w] detector $kelvin]
+    # the bypass cell's drain hold, off
+    lappend elements [list admittance bypass_drain drain vss [measured $op gbyp_drain cbyp_drain $w] bypass $kelvin]
 
     # supply
     # Both rails return through their bonds. The decoupling and the snubber join them
@@ -354,6 +361,8 @@ proc network {parameters op design {f ""}} {
     lappend elements [list admittance pad_tap tap 0 $pad {} $kelvin]
     lappend elements [list admittance esd_tap_vss tap vss [measured $op gesd_tap_vss cesd_tap_vss $w] pad_esd $kelvin]
     lappend elements [list admittance esd_tap_vdd tap vdd [measured $op gesd_tap_vdd cesd_tap_vdd $w] pad_esd $kelvin]
+    lappend elements [list admittance bypass_tap tap vss [measured $op gbyp_tap cbyp_tap $w] bypass $kelvin]
+    lappend elements [list admittance bypass_through rf_in tap [measured $op gbyp_through cbyp_through $w] bypass $kelvin]
     lappend elements [list impedance output_bond tap q [coil [expr {$bond_l*[dict get $parameters output_bond_length]}] $bond_q $w] bonds $kelvin]
     lappend elements [list impedance cdc_out q out [capacitor [dict get $parameters dc_block] $board_cap_q $w] tank $kelvin]
     lappend elements [list admittance load out 0 [list [expr {1.0/$rs}] 0.0] {} $kelvin]
@@ -656,7 +665,7 @@ proc tank_residual {parameters op design u} {
 # are therefore solved in turn until Cm and Lm stop moving.
 proc settle_design {parameters op design} {
     set design [solve_tank $parameters $op $design]
-    for {set pass 0} {$pass < 8} {incr pass} {
+    for {set pass 0} {$pass < 16} {incr pass} {
         lassign [solve_match $parameters [chip_impedance $parameters $op $design]] cm lm
         set moved [expr {max(abs($cm/[dict get $design cm] - 1.0), abs($lm/[dict get $design lm] - 1.0))}]
         dict set design cm $cm
@@ -720,7 +729,16 @@ proc main {arguments} {
     set op [dict get $corners tt]
 
     # design
-    set design [settle_design $parameters $op [search_input $parameters $op]]
+    # Rb is judged on the searched input as well, ahead of the tank, because a low Rb can
+    # take the gain below what any tank reaches and hide the cause.
+    set searched [search_input $parameters $op]
+    set rb [dict get $parameters bias_resistor]
+    set zsource [gate_source_impedance $parameters $op $searched]
+    set rp [parallel_resistance [lindex $zsource 0] [lindex $zsource 1]]
+    if {$rb < 50*$rp} {
+        error [format "Rb of %.0f ohm is below 50 times Rp (%.0f ohm)" $rb $rp]
+    }
+    set design [settle_design $parameters $op $searched]
     set elements [network $parameters $op $design]
     set ports [port_figures $parameters $elements]
     lassign [noise_factor $elements out] factor terms
@@ -781,7 +799,7 @@ proc main {arguments} {
     show cdc_out [dict get $parameters dc_block]
 
     # noise factor terms
-    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation cascode tank detector supply} {
+    foreach group {source_network bonds pad_esd lg rb gate_resistance channel induced_gate correlation cascode tank detector bypass supply} {
         show noise_$group [value_or $terms $group 0.0]
     }
     show rb_estimate [expr {$rp/$rb*([dict get $parameters temperature] + 273.15)/290.0}]

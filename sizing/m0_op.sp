@@ -1,6 +1,7 @@
 Kagrel M0 and M1 at their bias, the ESD pads and the detector's load, small-signal at 2.44 GHz
 .include build/sizing/kagrel_lna_devices.spice
 .include cells/kagrel_bias.spice
+.include cells/kagrel_bypass.spice
 
 * BIAS AS IN THE CELL
 * The stack runs from the bias cell and the bench current, with the cascode gate on the
@@ -51,6 +52,16 @@ Vtap_vdd tap_vdd 0 dc {vdd} ac 0
 Vtap_vss tap_vss 0 dc 0 ac 0
 Xesd_tap pad_tap tap_vdd tap_vss kagrel_esd_pad
 
+* BYPASS CELL IN NORMAL MODE
+* the switch path and the drain hold, with the select low and its complement high, each end on a source of its
+* own at its level in the cell
+Vbyp_in byp_in 0 dc 0.8 ac 0
+Vbyp_tap byp_tap 0 dc {vdd/2} ac 0
+Vbyp_drain byp_drain 0 dc {vdd} ac 0
+Vbyp_vdd byp_vdd 0 dc {vdd} ac 0
+Vbyp_vss byp_vss 0 dc 0 ac 0
+Xbypass byp_in byp_tap byp_drain byp_vss byp_vdd byp_vdd byp_vss kagrel_bypass
+
 * KIT PASSIVES
 * one MIM capacitor and one poly resistor, so the script can scale its own at this corner
 Vmim mim 0 dc 0 ac 0
@@ -90,6 +101,7 @@ alter Vy1s dc = vmid_value
 alter Vstack_gate dc = vgs_value
 alter Vstack_cas dc = vcas_value
 alter Vpad_in dc = vgs_value
+alter Vbyp_in dc = vgs_value
 
 op
 let gm = @m.xdev0.xm0.msky130_fd_pr__nfet_01v8[gm]
@@ -174,6 +186,42 @@ echo "cesd_tap_vdd = $&cesd_tap_vdd" >> $op_file
 echo "gesd_tap_vdd = $&gesd_tap_vdd" >> $op_file
 alter Vpad_in acmag = 0
 alter Vpad_tap acmag = 0
+
+* BYPASS CELL
+* Driving rf_in with the tap held gives the shunt at rf_in and the term through to the
+* tap; the tap's shunt is what its source takes less that term. The drain's shunt returns
+* to both rails, which are one AC ground here.
+alter Vbyp_in acmag = 1
+ac lin 1 2.44e9 2.44e9
+let ybyp_in = -i(Vbyp_in)
+let ybyp_through = i(Vbyp_tap)
+let cbyp_through = imag(ybyp_through)/(2*pi*2.44e9)
+let gbyp_through = real(ybyp_through)
+let cbyp_in = imag(ybyp_in - ybyp_through)/(2*pi*2.44e9)
+let gbyp_in = real(ybyp_in - ybyp_through)
+echo "cbyp_in = $&cbyp_in" >> $op_file
+echo "gbyp_in = $&gbyp_in" >> $op_file
+echo "cbyp_through = $&cbyp_through" >> $op_file
+echo "gbyp_through = $&gbyp_through" >> $op_file
+set through_re = "$&gbyp_through"
+set through_im = "$&cbyp_through"
+alter Vbyp_in acmag = 0
+alter Vbyp_tap acmag = 1
+ac lin 1 2.44e9 2.44e9
+let ybyp_tap = -i(Vbyp_tap)
+let cbyp_tap = imag(ybyp_tap)/(2*pi*2.44e9) - $through_im
+let gbyp_tap = real(ybyp_tap) - $through_re
+echo "cbyp_tap = $&cbyp_tap" >> $op_file
+echo "gbyp_tap = $&gbyp_tap" >> $op_file
+alter Vbyp_tap acmag = 0
+alter Vbyp_drain acmag = 1
+ac lin 1 2.44e9 2.44e9
+let ybyp_drain = -i(Vbyp_drain)
+let cbyp_drain = imag(ybyp_drain)/(2*pi*2.44e9)
+let gbyp_drain = real(ybyp_drain)
+echo "cbyp_drain = $&cbyp_drain" >> $op_file
+echo "gbyp_drain = $&gbyp_drain" >> $op_file
+alter Vbyp_drain acmag = 0
 
 * MIM CAPACITANCE
 alter Vmim acmag = 1

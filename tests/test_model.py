@@ -220,7 +220,7 @@ def test_compiled_model(tmp_path):
     found = figures(BENCH + f"""
         set directory {{{tmp_path}}}
         set osdi [compile_model {{{MODEL / "kagrel_lna.va"}}} $directory]
-        set model [model_runs $osdi 5.0 -70.0 2.5 -40.0]
+        set model [model_runs $osdi {{a1 5.0 a3 -70.0 nf_db 2.5}} -40.0]
         show model_gain_db [dict get $model model_gain_db]
         show model_nf_db [dict get $model model_nf_db]
         show iip3_dbm [dict get $model iip3_dbm]
@@ -247,3 +247,145 @@ def test_echoed_figures_refused(text, message):
     done = run_tcl(BENCH + f"echoed_figures {{{text}}} {{nf_db gain_db}} deck.sp")
     assert done.returncode != 0
     assert message in done.stderr
+
+
+# BYPASS
+# One card carries both sets, and the bypass parameter alone picks the set that runs.
+@pytest.mark.parametrize("bypass,tone,a1,a3,nf_db", [
+    (0, -40.0, 5.0, -70.0, 2.5),
+    (1, -23.0, 0.4, 0.9, 5.5),
+])
+def test_compiled_model_modes(tmp_path, bypass, tone, a1, a3, nf_db):
+    found = figures(BENCH + f"""
+        set directory {{{tmp_path}}}
+        set osdi [compile_model {{{MODEL / "kagrel_lna.va"}}} $directory]
+        set card {{a1 5.0 a3 -70.0 nf_db 2.5 a1_bypass 0.4 a3_bypass 0.9 nf_db_bypass 5.5 bypass {bypass}}}
+        set model [model_runs $osdi $card {tone}]
+        show model_gain_db [dict get $model model_gain_db]
+        show model_nf_db [dict get $model model_nf_db]
+        show iip3_dbm [dict get $model iip3_dbm]
+        show cubic_iip3_dbm [fit::cubic_iip3_dbm {a1} {a3}]
+    """, cwd=tmp_path)
+    assert found["model_gain_db"] == pytest.approx(20 * math.log10(a1), abs=1e-4)
+    assert found["model_nf_db"] == pytest.approx(nf_db, abs=1e-3)
+    assert found["iip3_dbm"] == pytest.approx(found["cubic_iip3_dbm"], abs=0.05)
+    name = "model_bypass.sp" if bypass else "model.sp"
+    assert (tmp_path / name).exists()
+
+
+# The bench's tone runs replaced by a tanh part, so the bypass fit runs without transistors
+def bypass_fit(iip3_dbm):
+    b = math.sqrt(2 * 50 * 1e-3 * 10 ** (iip3_dbm / 10)) / 2
+    c = 0.4 * b
+    done = run_tcl(BENCH + TANH_PART + f"""
+        set asked {{}}
+        proc tone_gain {{dbm {{mode normal}}}} {{
+            if {{$mode ne "bypass"}} {{
+                error "a $mode tone run in the bypass fit"
+            }}
+            lappend ::asked $dbm
+            tanh_gain {c} {b} 50 $dbm
+        }}
+        show tolerance $fit::check_tolerance
+        transistor_fit $bypass_fit_levels $bypass_check_level bypass
+        foreach dbm $asked index {{0 1 2}} {{
+            show level_$index $dbm
+        }}
+    """)
+    return done, printed_figures(done.stdout), c / b, -c / (3 * b**3)
+
+
+def test_bypass_fit_on_tanh_part():
+    done, found, a1, a3 = bypass_fit(10.0)
+    assert done.returncode == 0, done.stderr
+    assert [found[f"level_{index}"] for index in range(3)] == [-15, -5, -10]
+    assert found["a1_bypass"] == pytest.approx(a1, rel=1e-3)
+    assert found["a3_bypass"] == pytest.approx(a3, rel=0.06)
+    assert abs(found["g3_angle_bypass_deg"]) == pytest.approx(180.0, abs=0.01)
+    assert found["fitted_iip3_bypass_dbm"] == pytest.approx(10.0, abs=0.3)
+    assert found["check_error_bypass"] < found["tolerance"]
+
+
+def test_bypass_check_miss_is_printed():
+    # this part's P1dB is near -14.6 dBm, so the -5 dBm point lies above it; the miss is
+    # printed for the bypass check row and the bench goes on
+    done, found, _, _ = bypass_fit(-5.0)
+    assert done.returncode == 0, done.stderr
+    assert found["check_error_bypass"] > found["tolerance"]
+    assert "fitted_iip3_bypass_dbm" in found
+
+
+# A stand-in for ngspice prints the given lines and leaves the bench's deck in place.
+def stub_bench(tmp_path, lines, status=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    stub = folder / "ngspice"
+    stub.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}END\nexit {status}\n")
+    stub.chmod(0o755)
+    return BENCH + f"""
+        set ::env(PATH) "{folder}:$::env(PATH)"
+        set ::env(SIGNOFF_HEADER) header.spice
+        set ::env(SIGNOFF_NETLIST) cells.spice
+        set root {{{ROOT}}}
+        set directory {{{tmp_path}}}
+    """
+
+
+@pytest.mark.parametrize("lines,message", [
+    ("m0_id_ma = 0\nnf_db = 5.5\n", "small_signal_bypass.sp printed no gain_db"),
+    ("m0_id_ma = 0\ngain_db = -8\n", "small_signal_bypass.sp printed no nf_db"),
+])
+def test_bypass_small_signal_refused(tmp_path, lines, message):
+    done = run_tcl(stub_bench(tmp_path, lines) + "transistor_small_signal bypass", cwd=tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
+    deck = (tmp_path / "small_signal_bypass.sp").read_text()
+    assert ".param bias_level=0 det_level=0 bypass_level={vdd}" in deck
+
+
+def test_bypass_model_refused(tmp_path):
+    card = "{a1 5.0 a3 -70.0 nf_db 2.5 bypass 1 a1_bypass 0.4 a3_bypass 0.9 nf_db_bypass 5.5}"
+    done = run_tcl(stub_bench(tmp_path, "model_gain_db = -8\n") + f"model_runs kagrel_lna.osdi {card} -23.0", cwd=tmp_path)
+    assert done.returncode != 0
+    assert "model_bypass.sp printed no model_nf_db" in done.stderr
+    deck = (tmp_path / "model_bypass.sp").read_text()
+    assert "bypass=1 a1_bypass=0.4 a3_bypass=0.9 nf_db_bypass=5.5" in deck
+
+
+def test_normal_decks_keep_bypass_low(tmp_path):
+    done = run_tcl(stub_bench(tmp_path, "m0_id_ma = 4.6\nnf_db = 2.4\n") + "transistor_small_signal", cwd=tmp_path)
+    assert done.returncode != 0
+    assert "small_signal.sp printed no gain_db" in done.stderr
+    deck = (tmp_path / "small_signal.sp").read_text()
+    assert ".param bias_level=0 det_level=0 bypass_level=0" in deck
+
+
+@pytest.mark.parametrize("reltol,option", [
+    (None, None),
+    ("", None),
+    ("1e-4", ".option reltol=1e-4"),
+])
+def test_tone_deck_reltol(tmp_path, reltol, option):
+    setting = "unset -nocomplain ::env(MODEL_TONE_RELTOL)" if reltol is None else f"set ::env(MODEL_TONE_RELTOL) {{{reltol}}}"
+    done = run_tcl(stub_bench(tmp_path, "", status=1) + setting + "\ntone_gain -5 bypass", cwd=tmp_path)
+    assert done.returncode != 0
+    assert "ngspice failed on tone_m5_bypass.sp" in done.stderr
+    deck = (tmp_path / "tone_m5_bypass.sp").read_text()
+    assert "bypass_level={vdd}" in deck
+    if option is None:
+        assert ".option reltol" not in deck
+    else:
+        assert option in deck.splitlines()
+
+
+@pytest.mark.parametrize("reltol", ["fast", "0", "1.5"])
+def test_tone_reltol_refused(reltol):
+    done = run_tcl(BENCH + f"set ::env(MODEL_TONE_RELTOL) {{{reltol}}}\ntone_reltol")
+    assert done.returncode != 0
+    assert f"MODEL_TONE_RELTOL is {reltol}" in done.stderr
+
+
+def test_unknown_mode_refused():
+    done = run_tcl(BENCH + "deck_head title gain_step")
+    assert done.returncode != 0
+    assert "unknown mode gain_step" in done.stderr

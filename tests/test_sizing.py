@@ -136,7 +136,7 @@ def test_match_gain_and_rb(printed):
 
 def test_noise_terms_add_up(printed):
     terms = ("source_network", "bonds", "pad_esd", "lg", "rb", "gate_resistance",
-             "channel", "induced_gate", "correlation", "cascode", "tank", "detector", "supply")
+             "channel", "induced_gate", "correlation", "cascode", "tank", "detector", "bypass", "supply")
     total = 1 + sum(printed[f"noise_{term}"] for term in terms)
     assert printed["noise_factor"] == pytest.approx(total, rel=1e-4)
     assert printed["nf_db"] == pytest.approx(10 * __import__("math").log10(total), abs=1e-4)

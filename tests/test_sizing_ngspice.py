@@ -160,7 +160,7 @@ def wire_lines(params):
 
 
 def core_lines(printed, params, op, op_tt, w, kelvin):
-    """kagrel_lna, Rb, the ESD pads at rf_in and rf_out and the detector's load, with
+    """kagrel_lna, Rb, the ESD pads at rf_in and rf_out, the detector's load and the bypass cell, with
     the cell's MIM capacitors and poly resistors scaled to the corner."""
     cap = op["mim_cap"] / op_tt["mim_cap"]
     res = op["poly_res"] / op_tt["poly_res"]
@@ -206,6 +206,11 @@ def core_lines(printed, params, op, op_tt, w, kelvin):
         *junction("esd_tap_vss", "rf_out", "vss", op, "esd_tap_vss"),
         *junction("esd_tap_vdd", "rf_out", "vdd", op, "esd_tap_vdd"),
         *junction("det_drain", "drain", "vss", op, "det_drain"),
+        # the bypass cell in normal mode; the through term's conductance is negative
+        *junction("byp_in", "rf_in", "vss", op, "byp_in"),
+        *junction("byp_tap", "rf_out", "vss", op, "byp_tap"),
+        *junction("byp_drain", "drain", "vss", op, "byp_drain"),
+        *junction("byp_through", "rf_in", "rf_out", op, "byp_through"),
         ".ends linear_core",
     ]
 

@@ -4,7 +4,8 @@
 module kagrel_testctl_tb;
 
     localparam time HALF_PERIOD = 10ns;
-    localparam time SETTLE = 2ns;  // from an asynchronous reset edge to a check
+    localparam time SETTLE = 2ns;  // from an asynchronous reset or bypass edge to a check
+    localparam realtime AGC_STEP = 7.3ns;  // its steps fall across the whole test_clk period
 
     // {sel_bias, sel_det, det_en}
     localparam logic [2:0] NORMAL = 3'b000;
@@ -15,7 +16,9 @@ module kagrel_testctl_tb;
     logic test_data = 1'b0;
     logic test_load = 1'b0;
     logic test_rst_n = 1'bx;  // undriven at power-up, see the reset test
+    logic bypass = 1'b0;
     logic sel_bias, sel_det, det_en;
+    logic sel_bypass, sel_bypass_n;
     logic unreset_bias, unreset_det, unreset_en;
 
     int checks = 0;
@@ -26,9 +29,12 @@ module kagrel_testctl_tb;
         .test_data(test_data),
         .test_load(test_load),
         .test_rst_n(test_rst_n),
+        .bypass(bypass),
         .sel_bias(sel_bias),
         .sel_det(sel_det),
-        .det_en(det_en)
+        .det_en(det_en),
+        .sel_bypass(sel_bypass),
+        .sel_bypass_n(sel_bypass_n)
     );
 
     // A second controller on the same tester lines is never reset.
@@ -37,9 +43,12 @@ module kagrel_testctl_tb;
         .test_data(test_data),
         .test_load(test_load),
         .test_rst_n(1'b1),
+        .bypass(bypass),
         .sel_bias(unreset_bias),
         .sel_det(unreset_det),
-        .det_en(unreset_en)
+        .det_en(unreset_en),
+        .sel_bypass(),
+        .sel_bypass_n()
     );
 
     always #HALF_PERIOD test_clk = ~test_clk;
@@ -74,6 +83,33 @@ module kagrel_testctl_tb;
         repeat (count) @(negedge test_clk);
     endtask
 
+    // The AGC changes bypass in the low phase, on the rising edge and in the high phase of
+    // test_clk. The selects must hold, and sel_bypass and sel_bypass_n follow with no clock
+    // edge between.
+    task automatic step_bypass(input string what, input logic [2:0] held);
+        #(HALF_PERIOD / 2) bypass = ~bypass;
+        #SETTLE check({what, ", bypass changed with test_clk low"}, held);
+        @(posedge test_clk);
+        bypass = ~bypass;
+        #SETTLE check({what, ", bypass changed on the rising edge"}, held);
+        #(HALF_PERIOD / 2) bypass = ~bypass;
+        #SETTLE check({what, ", bypass changed with test_clk high"}, held);
+        @(negedge test_clk);
+    endtask
+
+    // The word is sent while bypass steps at its own rate, and both bypass selects are checked
+    // after every step.
+    task automatic send_word_stepping_bypass(input string bits);
+        fork
+            send_word(bits);
+            forever begin
+                #(AGC_STEP - SETTLE) bypass = ~bypass;
+                #SETTLE check_bypass({"bypass stepped during word ", bits});
+            end
+        join_any
+        disable fork;
+    endtask
+
     // CHECKS
 
     task automatic compare(input string what, input string outputs, input logic [2:0] found,
@@ -85,8 +121,18 @@ module kagrel_testctl_tb;
         end
     endtask
 
+    task automatic check_bypass(input string what);
+        checks++;
+        if ({sel_bypass, sel_bypass_n} !== {bypass, ~bypass}) begin
+            failures++;
+            $display("FAIL %s: sel_bypass sel_bypass_n are %b%b with bypass %b (at %0t ps)", what,
+                     sel_bypass, sel_bypass_n, bypass, $time);
+        end
+    endtask
+
     task automatic check(input string what, input logic [2:0] expected);
         compare(what, "sel_bias sel_det det_en are", {sel_bias, sel_det, det_en}, expected);
+        check_bypass(what);
     endtask
 
     task automatic check_unreset(input string what, input logic [2:0] expected);
@@ -222,6 +268,62 @@ module kagrel_testctl_tb;
         test_rst_n = 1'b1;
         idle_edges(1);
         check("bias monitor reset and released", NORMAL);
+
+        // EVERY MODE WITH BYPASS HIGH
+        // Every check above ran with bypass low.
+        #(HALF_PERIOD / 2) bypass = 1'b1;
+        #SETTLE check("bypass raised in normal mode", NORMAL);
+        send_word("1001");
+        check("mode 01 with bypass high", BIAS);
+        send_word("1010");
+        check("mode 10 from bias monitor with bypass high", DETECTOR);
+        send_word("1011");
+        check("mode 11 from detector with bypass high", NORMAL);
+        send_word("1010");
+        check("mode 10 from normal with bypass high", DETECTOR);
+        send_word("1001");
+        check("mode 01 from detector with bypass high", BIAS);
+        send_word("1000");
+        check("mode 00 from bias monitor with bypass high", NORMAL);
+        send_word("0110");
+        check("key 01 with code 10, bypass high", NORMAL);
+
+        // BYPASS WHILE A MODE IS HELD
+        // Each step leaves bypass toggled, so every mode is held once from either level.
+        send_word("1001");
+        check("bias monitor before bypass steps", BIAS);
+        step_bypass("bias monitor held from bypass high", BIAS);
+        step_bypass("bias monitor held from bypass low", BIAS);
+        send_word("1010");
+        check("detector before bypass steps", DETECTOR);
+        step_bypass("detector held from bypass high", DETECTOR);
+        step_bypass("detector held from bypass low", DETECTOR);
+        send_word("1000");
+        check("normal before bypass steps", NORMAL);
+        step_bypass("normal held from bypass high", NORMAL);
+        step_bypass("normal held from bypass low", NORMAL);
+
+        // BYPASS STEPPING DURING A WORD
+        send_word_stepping_bypass("1010");
+        check("detector loaded while bypass steps", DETECTOR);
+        send_word_stepping_bypass("1001");
+        check("bias monitor loaded while bypass steps", BIAS);
+        send_word_stepping_bypass("1011");
+        check("normal loaded while bypass steps", NORMAL);
+
+        // RESET WITH BYPASS HIGH
+        bypass = 1'b1;
+        send_word("1010");
+        check("detector before reset with bypass high", DETECTOR);
+        #(HALF_PERIOD / 2) test_rst_n = 1'b0;
+        #SETTLE check("reset with bypass high", NORMAL);
+        step_bypass("reset held", NORMAL);
+        test_rst_n = 1'b1;
+        #SETTLE check("reset released with bypass low", NORMAL);
+        bypass = 1'b1;
+        #SETTLE check("bypass raised after reset", NORMAL);
+        send_word("1001");
+        check("bias monitor after reset with bypass high", BIAS);
 
         $display("checks run: %0d", checks);
         $display("failures = %0d", failures);

@@ -8,7 +8,7 @@ rm -rf "$build"
 mkdir -p "$build"
 
 # COMPILE
-# The kit's models are read as libraries (-l), so only buf_2 is elaborated out of them.
+# The kit's models are read as libraries (-l), so only the cells in use are elaborated.
 # Read as plain sources, every cell becomes a root and vvp spends ten seconds on them.
 compile() {
     local top=$1

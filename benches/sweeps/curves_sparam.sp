@@ -8,7 +8,7 @@ Vp2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 * MODE SELECTS
 * normal mode: every select low
-.param bias_level=0 det_level=0
+.param bias_level=0 det_level=0 bypass_level=0
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ Rload port2 0 50
 
 * MODE SELECTS
 * normal mode: every select low
-.param bias_level=0 det_level=0
+.param bias_level=0 det_level=0 bypass_level=0
 
 .control
 set num_threads=1

@@ -2,17 +2,19 @@
 # The three buf_2 select drivers drive the lines to the analog mux and detector, so they and
 # their nets are marked dont_touch. Without the mark, remove_buffers at global placement takes
 # all three, and buffer_ports then puts a clkdlybuf4s15_1 of its own on each select port.
+# The bypass buf_4 and inv_2 are marked too, so that the switches get the cells the analog
+# benches simulate.
 set block [ord::get_db_block]
 set drivers {}
-foreach name {bias_driver detector_driver enable_driver} {
+foreach name {bias_driver detector_driver enable_driver bypass_driver bypass_inverter} {
   set inst [$block findInst $name]
   if { $inst == "NULL" } {
     error "select driver $name not found in the synthesised netlist"
   }
   lappend drivers $inst
 }
-set selects [get_nets {sel_bias sel_det det_en}]
-if { [llength $selects] != 3 } {
+set selects [get_nets {sel_bias sel_det det_en sel_bypass sel_bypass_n}]
+if { [llength $selects] != 5 } {
   error "select nets not found in the synthesised netlist"
 }
 

@@ -14,6 +14,10 @@ Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.
                                +---------> [testmux] <------ det_out ---- [detector] <-- drain
                                              |    ^ sel_bias sel_det det_en
                     tester --pad-- test_pin [esd_pad]
+
+ bypass (from the AGC) --[controller buffers]-- sel_bypass, sel_bypass_n --> core:
+   rf_in --XCIN--[switch tee]--Rpath--XCOUT-- rf_out    (path on, tank's drain held at AC ground,
+                                                          M1's feed from iref opened and its gate pulled low)
 ```
 
 ## Pins
@@ -31,6 +35,7 @@ Kagrel is a 2.44 GHz low-noise amplifier hard macro on SKY130 for a BLE and 802.
 | test_data | digital input | serial data, MSB first |
 | test_load | digital input | loads the held word at a rising test_clk |
 | test_rst_n | digital input | asynchronous reset to normal mode, active low |
+| bypass | digital input | gain-step bypass from the receiver's AGC, active high: the cascode is cut off and a resistive path joins rf_in to rf_out |
 | vdd, vss | supply | 1.62 to 1.98 V, two bonds each |
 
 rf_in, rf_out, iref and test_pin each have a dual-diode ESD pad, and the supply has an RC-triggered clamp beside the grounded-gate clamp. The serial test inputs have no ESD device in the macro and must enter through the chip's digital pad cells.

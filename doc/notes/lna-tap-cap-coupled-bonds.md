@@ -21,3 +21,9 @@ The coupled vss pair is 0.74 nH against 0.5 nH before, which pulls the C2 loop d
 ## Fix
 
 C2 is now 0.25 pF (`tap_cap`), and the script re-solved the tank around it (C1 0.671 pF, Rd 727 ohm, Ld 4.204 nH). The extracted core then gives K of 1.32 or more at every corner (1.38 at ss_cold) with S21 unchanged within 0.02 dB. A heavier cascode damping was the other way out, but it costs gain and S11 at every corner.
+
+## Again with the bypass cell
+
+The bypass cell's drawing puts the bottom plates of the output DC blocks (72 fF) on the tap and the drain hold's plates on hold_mid, which the schematic's MIMs do not carry. On the extraction with C2 at 0.25 pF, K fell to 0.85 at tt and 0.45 at ss_cold near 4.5 to 5 GHz. C2 at 0.15 pF, with the tank re-solved, gave 0.886 at ss_cold at 4.73 GHz on the drawing with 30 um switches (`signoff sim signoff/kagrel.toml sparam --samples 0`, this issue's run). In copies of that ss_cold deck, C2 at 7 um gave 1.22 and at 6 um 1.37, and a 25 ohm resistor in series with C2 also gave 1.37.
+
+C2 is now 0.075 pF (`tap_cap`), with the tank re-solved around it (C1 0.652 pF, Rd 822 ohm, Ld 3.893 nH). The extracted core then gives K of 1.31 or more at every corner (1.37 at ss_cold), with S21 of 12.38 dB or more.
