@@ -182,6 +182,25 @@ bypass-iip3-attempts:
 	  cat doc/runs/bypass_iip3_attempt_$$name.txt; \
 	done
 
+# The bypass fit at tt on the extracted core with the tone decks at two tolerances, to show
+# that the fitted IIP3 does not move with reltol
+MODEL_RELTOLS := 1e-3 1e-4
+.PHONY: model-reltol
+model-reltol: layout model
+	mkdir -p doc/runs build/runs
+	echo "# written by make model-reltol: MODEL_TONE_RELTOL=R signoff sim signoff/kagrel.toml model --corner tt --samples 0, R in $(MODEL_RELTOLS), on the extracted core; the bypass fit's figures from the bench's log" \
+	  > doc/runs/model_bypass_reltol.txt
+	status=0; for reltol in $(MODEL_RELTOLS); do \
+	  rm -rf build/runs/model_reltol_$$reltol; \
+	  MODEL_TONE_RELTOL=$$reltol $(SIGNOFF) sim signoff/kagrel.toml model --corner tt --samples 0 \
+	    --out build/runs/model_reltol_$$reltol > build/runs/model_reltol_$$reltol.txt 2>&1; \
+	  log=build/runs/model_reltol_$$reltol/spec/model/tt/command.log; \
+	  if figures=$$($(LOG_FIGURES) $$log | tr ',' '\n' | grep -E 'a1_bypass|a3_bypass|check_error_bypass|fitted_iip3_bypass' | paste -sd, - | sed 's/^ *//'); \
+	     [ -n "$$figures" ]; then \
+	    echo "model tt, reltol $$reltol: $$figures" >> doc/runs/model_bypass_reltol.txt; \
+	  else echo "model tt, reltol $$reltol: FAILED, no bypass fit in $$log" >> doc/runs/model_bypass_reltol.txt; status=1; fi; \
+	done; cat doc/runs/model_bypass_reltol.txt; exit $$status
+
 # The bypass S21 and S11 rows at every corner, against one edit of the extracted netlist each.
 # The bypass bench's own run at each corner is rerun on a copy with the attempt's device sizes.
 BYPASS_MATCH_ATTEMPTS := as_drawn path_higher input_block_larger switch_narrower switch_wider

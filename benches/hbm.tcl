@@ -8,7 +8,7 @@ namespace eval hbm {
     variable pins {rf_in rf_out test_pin iref}
 
     # Well or substrate resistance of each ESD diode times its width, in ohm um, worked
-    # from the drawing in doc/notes/esd-diode-resistance.md
+    # from the drawing in the note "Series resistance of the ESD diodes"
     variable well_ohm_um [dict create pad_n 4022 pad_p 2242 clamp_gg 6932 clamp_rc 56310]
 
     # value that takes the kit's own body network out of an ESD device

@@ -3,7 +3,10 @@
 * PINS
 * 1 rf_in, 2 rf_out, 3 test_pin, 4 iref, 5 vdd, 6 the package ground (vss and src)
 .param zap_pin=1 ground_pin=6 zap_kv=2
-.option method=gear rshunt=1e12 itl4=100
+* gmin of 1e-10 S: with the kit's 1e-12 the negative test-pin zap at ss stalled about 50 ns
+* in, with the unpowered bypass buf_4 and inv_2 both on the core (the note "HBM: the
+* test-pin zap that stalled at the slow corners"). At 100 V it is 10 nA against amps.
+.option method=gear rshunt=1e12 itl4=100 gmin=1e-10
 
 * DISCHARGE NETWORK
 * 100 pF at zap_kv through 1.5 kohm and the tester's 7.5 uH, the return on tester ground

@@ -115,17 +115,17 @@ Findings from the design work
      - The planted mirror fault, the reference's two dummies strapped in, halves M0's current, but the model's IIP3 stays between -3.40 and -1.86 dBm over the corners, against -3.89 to -2.07 dBm as designed (the fault's run in the ``signoff run`` of the HBM check's ``.ci/run``, and ``make characteristics``), because the third-order term falls with the gain. The iip3 row cannot see it.
      - minor
      - It stays as a listed miss. A second mirror fault, a decade slip in the ratio (twenty reference fingers), takes M0 to 0.47 to 0.77 mA and the IIP3 to -10.2 to -14.1 dBm.
-     - The mirror_dummies_strapped fault (listed miss) and the mirror_ratio_decade fault on the iip3 row, both with the layout rebuilt. ``doc/notes/model-mirror-fault.md`` has the figures of both.
+     - The mirror_dummies_strapped fault (listed miss) and the mirror_ratio_decade fault on the iip3 row, both with the layout rebuilt. The note "Model: mirror-ratio slips against the IIP3 limit" has the figures of both.
 
    * - D6
      - After the resize for the review of the drawn core, with the supply bonds coupled, the extracted core fell to Rollett K of 0.46 at ss_cold near 4.7 GHz with C2 at 0.45 pF. C2, the output bond and the coupled vss pair resonate there, next to the cascode gate's own resonance.
      - blocker
-     - C2 is 0.25 pF and the sizing script re-solved the tank around it (``doc/notes/lna-tap-cap-coupled-bonds.md``).
+     - C2 is 0.25 pF and the sizing script re-solved the tank around it (the note "LNA: Rollett K with the coupled supply bonds").
      - The k and delta rows on the extracted core (K of 1.32 or more at every corner, 1.38 at ss_cold).
    * - D7
      - With the detector mended, the device-voltage row still reads 2.058 V at ff_cold and 2.045 V at ff_hot against 1.98 V. The test pin's ESD PMOS and mux devices see the 1.98 V supply plus the rails' common motion against the board ground (about 50 mV at 2.44 GHz), and the devices across the rails see 19 mV of ripple.
      - major
-     - None taken. Three attempts on copies (7.2 pF more decoupling, C2 to vdd, a third bond on each supply rail) reached 2.051 V at best. Stiff enough rails would take more than 300 pF on chip and a supply return of about 13 pH (``doc/notes/soa-supply-ripple.md``).
+     - None taken. Three attempts on copies (7.2 pF more decoupling, C2 to vdd, a third bond on each supply rail) reached 2.051 V at best. Stiff enough rails would take more than 300 pF on chip and a supply return of about 13 pH (the note "Device voltages: supply ripple at the fast corners").
      - The soa row, unmet at the fast corners and listed in ``signoff/pending`` with its three attempts as ``out_of_reach``.
    * - D8
      - The power bench switched modes with ``alter`` on the select sources, so each later mode started from the previous mode's state. M0's gate settles through Rb in about 1.5 us, and at 200 ns the bias-monitor run still showed M0 higher than in normal mode.
@@ -211,32 +211,32 @@ Findings of the review of the drawn core
    * - W1
      - At -10 dBm the drain's swing reached the detector follower's gate, which was held at vss while the detector was off, so XMDET's Vgd reached 2.95 V at ff_cold and 2.67 V at tt.
      - major
-     - The follower's gate stays at its bias in both modes, and the detector is switched off at the tail's gate, with two tail fingers kept on so that det_out has a defined level (``doc/notes/detector-soa.md``).
+     - The follower's gate stays at its bias in both modes, and the detector is switched off at the tail's gate, with two tail fingers kept on so that det_out has a defined level (the note "Detector: device voltages at -10 dBm").
      - The soa bench and its row over every MOS of the macro, normal and detector mode, every corner. XMDET reaches 1.52 V at most. The row holds at tt, ss_hot and ss_cold (1.86, 1.67, 1.68 V) and misses at the fast corners, where the supply ripple sets it (D7).
    * - W2
      - The bias-monitor row compared the pin with vb behind XRMON. Against M0's gate the pin read 23.5 mV low at ss_cold, and reading the bias moved M0 by 0.7%.
      - major
-     - The row is referred to M0's gate. XRMON is about 3 kohm, the bias gate's PMOS sits in a well tied to vb, and a 1 Mohm dummy takes the meter's current from vb in every mode but the bias monitor (``doc/notes/bias-monitor.md``).
+     - The row is referred to M0's gate. XRMON is about 3 kohm, the bias gate's PMOS sits in a well tied to vb, and a 1 Mohm dummy takes the meter's current from vb in every mode but the bias monitor (the note "Bias monitor: reading M0's gate bias").
      - The bias_monitor row (7.1 mV at worst, ss_cold) and the bias_monitor_shift row (at most 0.5%, 0.13% at worst, ff_cold), every corner on the extracted core.
    * - W3
      - iref is bonded but has no ESD device, so a zap against vss puts about 12 V on the reference's gate.
      - major
      - iref has the RF pins' ESD pad (XESDIREF), drawn into the core and joined to the pin side of XRCAS. Without it the positive iref zap to vss lifted the pin to 1.4 kV, because the reference's only junctions sit behind XRC (``doc/runs/hbm_before_rc_clamp.txt``).
-     - The hbm_iref bench and its rows at every corner: M0's gate 2.7 V at most, and the reference's oxide 88 V at most, which the pad's own well resistance sets (``doc/notes/esd-diode-resistance.md``).
+     - The hbm_iref bench and its rows at every corner: M0's gate 2.7 V at most, and the reference's oxide 88 V at most, which the pad's own well resistance sets (the note "Series resistance of the ESD diodes").
    * - W4
      - M1's gate sat on vdd, so M0's Vds followed the supply while the reference sat at Vds = Vgs. M0 drew 4.26 to 5.14 mA from 1.62 to 1.98 V at tt, and 3.92 to 5.52 mA over the corners.
      - minor
-     - A low-voltage cascode mirror: the iref pin biases M1's gate, XRC drops 0.4 V to the reference's gate, and a replica of M1 (XMREFCAS) gives the reference M0's Vds (``doc/notes/bias-cascode-replica.md``). It costs NF: M0's Vds is 0.40 V against 0.89 V.
+     - A low-voltage cascode mirror: the iref pin biases M1's gate, XRC drops 0.4 V to the reference's gate, and a replica of M1 (XMREFCAS) gives the reference M0's Vds (the note "Bias: replica of the cascode"). It costs NF: M0's Vds is 0.40 V against 0.89 V.
      - ``make supply-sweep`` (``doc/runs/supply_sweep.txt``): M0 moves by 1.39% from 1.62 to 1.98 V at tt. The sparam bench's m0_id_ma on the extracted core, 4.53 to 4.70 mA over the corners against 4.60 mA at tt. ``make mismatch`` (``doc/runs/mismatch_tt.txt``): 4.38 to 5.22 mA over 16 samples at tt, against 4.26 to 5.25 mA before, still set by the 0.9 um2 reference.
    * - W5
      - The source bonds and the supply pairs had no mutual inductance. With k of 0.3 to 0.45 between the source bonds, S21 at ss_hot fell from 12.70 to 11.46 dB.
      - minor
-     - Each pair is coupled from a 75 um pad pitch by the mutual inductance of equal parallel filaments, in the fixture and in the sizing script, which sizes the source bond length with the coupling (k of 0.41 for the source pair, 0.47 for the supply pairs) (``doc/notes/package-bond-coupling.md``).
+     - Each pair is coupled from a 75 um pad pitch by the mutual inductance of equal parallel filaments, in the fixture and in the sizing script, which sizes the source bond length with the coupling (k of 0.41 for the source pair, 0.47 for the supply pairs) (the note "Package: coupling of the bond pairs").
      - The sizing test of the coupled bond inductance, the ngspice check of the script with the fixture's K lines, test_bond_coupling_matches_printed, and the s21 and s11 rows on the extracted core (12.90 dB and -12.5 dB at worst).
    * - W6
      - The sizing script stamped the extracted wiring after the held drain's early return, so the input search and the tank's starting capacitance left it out.
      - minor
-     - The wiring is stamped first, and the new values went through the cell, the fixture and the layout (``doc/notes/sizing-wiring-order.md``).
+     - The wiring is stamped first, and the new values went through the cell, the fixture and the layout (the note "Sizing: the wiring in the held network").
      - The sizing case ``sizing_held_wiring``, whose answer changes when the wiring is left out, and the typed-values tests.
    * - W7
      - kagrel_lna's comments gave Rd as 795 ohm at 15 dB and Cex as 0.27 pF bringing Cgs+Cex to 0.53 pF.
@@ -265,12 +265,12 @@ Review of the plan after the specification
      - A bypass that diverts iref leaves M0's gate to recharge through Rb into 17.7 pF (0.55 us), so S21 takes about 1.8 us to come within 1 dB.
      - blocker
      - The gate stays biased in bypass, and the cascode cuts the current.
-     - Not built yet: the bypass settle row comes with the gain-step bypass mode.
+     - In bypass M0's gate keeps its bias (the bypass_gate row: 0.003 mV from its normal-mode value at worst) and M1 cuts the current. The bypass_settle row, with the pin driven through 100 ohm with 2 ns edges and held 1.2 us, gives a gain error of 0.032 dB at worst 500 ns after either edge, and the first burst 100 ns after the falling edge is already within 1 dB at every corner (``make characteristics`` of 2026-12-25).
    * - P2
      - An RC clamp of 100 to 300 ns lets go during the HBM decay, and M0's gate is driven back toward 12 V.
      - blocker
      - A time constant of 1 to 1.5 us, 1 us zap windows, a 20 us supply ramp for the start-up row and the ramp current on a row of its own.
-     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 26.3 to 45.9 V over the corners and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
+     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row; 2.44 V with the bypass in, in `make characteristics` of 2026-12-25), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 26.3 to 45.9 V over the corners and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
    * - P3
      - The zap list left out iref, which has no ESD, and the rf_in to rf_out pair.
      - blocker
@@ -280,12 +280,12 @@ Review of the plan after the specification
      - With the gate pulled low in bypass, a 0 dBm input makes the rf_in diode to vss rectify, and the compression row fails at ff_hot.
      - blocker
      - The same fix as P1, which leaves both diodes about 1.4 V from the swing.
-     - Not built yet: the bypass compression and device-voltage rows come with the gain-step bypass mode.
+     - The bypass_compression row at 0 dBm gives -0.08 to -0.21 dB (a slight expansion) at every corner, ff_hot among them. The bypass_soa row is 1.90 V at tt and 1.71 V at the slow corners, and unmet at ff_cold and ff_hot (2.09 and 2.10 V): there the cut-off M1, its drain held at the 1.98 V supply, sets it, and the devices across the rails reach 2.05 V in the same run, as in normal mode (``signoff/pending``).
    * - P5
      - A bypass a3 fitted at -35 and -25 dBm lies below the fit's own error.
      - major
      - The bypass fit takes -15 and -5 dBm and checks at -10 dBm.
-     - Not built yet: the model bench's bypass fit comes with the gain-step bypass mode.
+     - The model bench fits a1_bypass and a3_bypass at -15 and -5 dBm and checks them at -10 dBm (the model_bypass_check row: 0.14 to 0.21, and 0.32 at ff_cold, unmet). The model_bypass_iip3 row gives 10.07 to 12.33 dBm and 8.50 dBm at ff_cold, unmet, and the model_bypass_gain row 0.019 dB at worst. ``make model-reltol`` gives a fitted bypass IIP3 of 10.459 dBm at reltol 1e-3 and 10.448 dBm at 1e-4 at tt (``doc/runs/model_bypass_reltol.txt``).
 
 Second review of the plan after the specification
 -------------------------------------------------
@@ -303,21 +303,21 @@ Second review of the plan after the specification
      - The board shows about 50 + j69 ohm at the pad, and in bypass M0's real term is gone, so a low-loss switch into rf_out leaves S11 near -3 dB.
      - blocker
      - A resistive bypass path of about 100 to 150 ohm, with the tank taken off rf_out.
-     - Not built yet: the bypass S11 and S21 rows come with the gain-step bypass mode.
+     - The path is a tee of two 30 um switches and two high-resistance poly resistors, about 190 ohm in series with the tap, because the board match wants about 4 mS at the pad in bypass (the note "Bypass: gain and match against the plan's budget"); the drain hold takes the tank off rf_out. The bypass_s11 row gives -7.59 to -10.60 dB and the bypass_s21_min row -7.98 to -11.47 dB; both miss at the slow corners (S11 at ss_cold, S21 at ss_hot and ss_cold), and ``make bypass-match-attempts`` records four edits of the path that trade one against the other (the note "Bypass: gain and match against the plan's budget").
    * - P7
      - With M0's gate biased and no current, M1 sees vdd plus the drain's swing, 2.19 V at tt at 0 dBm.
      - blocker
      - Hold the drain at vdd in bypass.
-     - Not built yet: the soa bench in bypass comes with the gain-step bypass mode.
+     - The drain is held at AC ground by 60 um of NMOS behind 3.6 pF (the note "Bypass: the drain hold"). The soa bench in bypass (bypass_soa row) gives 1.90 V at tt, against the 2.19 V of the plan's case; at the fast corners it is unmet, as in P4.
    * - P8
      - With M1's feed left on in bypass, the iref pin would need 152 uA from a 100 uA source and M0's gate sags by 80 mV 500 ns after bypass ends.
      - major
      - Open the feed between the pin and XRCAS in bypass, with a gate-bias row and a fault aimed at the settle row.
-     - Not built yet: the bypass gate-bias and settle rows come with the gain-step bypass mode.
+     - XMFEED opens M1's feed between the iref pin and XRCAS in bypass and XMCASOFF pulls M1's gate low. The bypass_gate row (0.003 mV at worst) and the bypass_settle row (0.032 dB at worst). The planted fault feed_left_on_in_bypass keeps XMFEED on in bypass; it fails the bypass_settle row in the ``signoff run`` of ``.ci/run``.
    * - P9
      - The plan took the kit's junctions as having no series resistance, so the gate rows could pass on diodes far too small.
      - major
-     - The kit's models do carry a series resistance, a fixed body network of 50 ohm elements in every instance and the drain resistance, so the pad's PMOS reaches 45.6 V at 1.3 A as one instance and 13.4 V as six. The hbm decks replace the body network of every ESD device with the well or substrate resistance worked from the drawing with the kit's sheet figures, 46.7 ohm for each pad's PMOS and 83.8 ohm for its NMOS (``doc/notes/esd-diode-resistance.md``).
+     - The kit's models do carry a series resistance, a fixed body network of 50 ohm elements in every instance and the drain resistance, so the pad's PMOS reaches 45.6 V at 1.3 A as one instance and 13.4 V as six. The hbm decks replace the body network of every ESD device with the well or substrate resistance worked from the drawing with the kit's sheet figures, 46.7 ohm for each pad's PMOS and 83.8 ohm for its NMOS (the note "Series resistance of the ESD diodes").
      - ``make esd-diode`` (``doc/runs/esd_diode.txt``), test_hbm.py on the resistances and current groups, and the hbm benches, which print each pad's voltage at peak current (60 V up and 84 to 90 V down at the RF pins). With no cited oxide breakdown the gate rows are printed as measured and the limit stands open in ``signoff/pending``.
    * - P10
      - The src bonds and the vss bonds end on the same package ground, so zaps of src test the bonds alone.

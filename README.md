@@ -62,63 +62,85 @@ The bond coupling is the mutual inductance of two equal parallel straight filame
 
 The core (kagrel_lna, kagrel_bias, the ESD pads at rf_in, rf_out and iref, and the two supply clamps) is drawn in Magic and every transistor row runs on its extraction, with capacitance only and the lumped coils, bonds and board parts put back. The detector, test mux, test-pin pad and select buffers are still schematics in these runs, and the ESD pad and clamp rows measure the schematic cells alone. signoff labels any run that holds a schematic part "on the schematic", so its table says so for every row. The IIP3 row comes from the Verilog-A model, fitted at each corner to transistor runs of the whole macro. The controller's RTL runs in ngspice through d_cosim in the testmode and function benches.
 
-The corner figures are from `make characteristics` of 2026-12-24 (`doc/runs/characteristics.csv`), on the design with the HBM check's clamp and iref pad, and the mismatch figures from `signoff run signoff/kagrel.toml` of the same day's `.ci/run`. Worst is the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
+The corner figures are from `make characteristics` of 2026-12-25 (`doc/runs/characteristics.csv`), on the design with the gain-step bypass, and the mismatch figures from `signoff run signoff/kagrel.toml` of the same day's `.ci/run`. Worst is the worst of the five corners. Mismatch is 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst (corner) | Mismatch worst |
 |---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.74 dB | 12.91 dB (ss_hot) | 13.55 dB |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 2.18 dB | 2.67 dB (ss_hot) | 2.22 dB |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.9 dB | -12.5 dB (ss_cold) | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.34 | 1.26 (ss_cold) | |
-| abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.989 | 0.991 (ss_hot) | |
-| Detector rise, -30 to -20 dBm | at least 20 mV | 110 mV | 88.7 mV (ss_hot) | 106 mV |
-| Detector filter corner at the test pin (project row) | at least 20 MHz | 42.9 MHz | 34.9 MHz (ss_hot) | |
-| Supply power, worst mode | at most 15 mW | 9.00 mW | | |
-| Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.94 dB | 13.17 dB (ss_hot) | |
+| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.25 dB | 12.38 dB (ss_hot) | @@MM_S21@@ |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.17 dB | 2.67 dB (ss_hot) | @@MM_NF@@ |
+| Noise figure at tt against the design before the bypass, 2.18 dB (project row) | at most 0.1 dB higher | 0.01 dB lower | | |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -12.5 dB | -10.5 dB (ss_hot) | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.33 | 1.31 (ff_hot) | |
+| abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.987 | 0.988 (ss_hot) | |
+| Detector rise, -30 to -20 dBm | at least 20 mV | 98.0 mV | 75.7 mV (ss_hot) | @@MM_DET@@ |
+| Detector filter corner at the test pin (project row) | at least 20 MHz | 45.5 MHz | 38.2 MHz (ss_hot) | |
+| Supply power, worst mode | at most 15 mW | 9.04 mW | | |
+| Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.52 dB | 12.69 dB (ss_hot) | |
 | Bias monitor against M0's gate (project row) | at most 20 mV | 2.54 mV | 7.13 mV (ss_cold) | |
 | M0's current change when the bias is read (project row) | at most 0.5% | 0.005% | 0.13% (ff_cold) | |
-| Highest device voltage at -10 dBm (project row) | at most 1.98 V | 1.86 V | 2.058 V (ff_cold), unmet | |
+| Highest device voltage at -10 dBm (project row) | at most 1.98 V | 1.86 V | 2.052 V (ff_cold), unmet | |
 | ESD pad capacitance at 0.8 V, schematic pad (project row) | at least 90 fF | 121 fF | 104 fF (ff_cold) | |
 | Grounded-gate clamp capacitance and leakage, schematic clamp | measured | 264 fF, 0.02 nA | 1.10 nA (ff_hot) | |
-| IIP3, model from 2.439 and 2.441 GHz tones | at least -10 dBm | -3.14 dBm | -3.89 dBm (ff_hot) | |
-| Model gain against transistors at 2.44 GHz | within 1 dB | 0.005 dB | 0.011 dB (ff_cold) | |
+| IIP3, model from 2.439 and 2.441 GHz tones | at least -10 dBm | -2.67 dBm | -3.65 dBm (ff_hot) | |
+| Model gain against transistors at 2.44 GHz | within 1 dB | 0.007 dB | 0.013 dB (ff_cold) | |
 | Test-pin readings against the loaded mode | no errors | 0 | 0 | |
 | Supply clamp current after power-up (locked start-up row) | at most 10 uA | 0.0004 uA | 0.038 uA (ff_hot) | |
-| Supply current during the power-up ramp above the settled current (project row) | at most 2 mA | 0.025 mA | 0.027 mA (ff_cold) | |
+| Supply current during the power-up ramp above the settled current (project row) | at most 2 mA | 0.052 mA | 0.056 mA (ss_cold) | |
 | RC-triggered clamp leakage at 1.98 V, schematic clamp (project row) | at most 5 uA | 0.0009 uA | 0.039 uA (ff_hot) | |
-| vdd to vss over the 2 kV vdd zaps (project row) | at most 9.36 V | 2.36 V | 2.46 V (ss_hot) | |
-| M0's gate over the 2 kV zaps of rf_in, other pins | measured | 88.1 V, 2.7 V | 89.8 V, 2.7 V | |
+| vdd to vss over the 2 kV vdd zaps (project row) | at most 9.36 V | 2.34 V | 2.44 V (ss_hot) | |
+| M0's gate over the 2 kV zaps of rf_in, other pins | measured | 88.3 V, 2.6 V | 90.1 V, 2.6 V | |
 | Controller bench, failed checks | none | 0 | | |
 | Controller reset test, unknown outputs | none | 0 | | |
 | Controller flow, routing violations | none | 0 | | |
-| Controller flow, setup and hold slack | at least 0 ns | 4.811 ns, 0.305 ns | | |
+| Controller flow, setup and hold slack | at least 0 ns | 0.515 ns, 0.297 ns | | |
 
-The stretch rows (S11 of -12 dB and NF of 3.5 dB at every corner) are met. The controller's rows run once, in Icarus and in the OpenROAD flow, and the flow times its own slow and fast corners.
+In bypass (project rows, from the same run):
+
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| S21, lowest across 2.40 to 2.48 GHz | at least -10 dB | -9.59 dB | -11.47 dB (ss_hot), unmet at ss_hot and ss_cold |
+| S21, highest across 2.40 to 2.48 GHz | at most -2 dB | -9.00 dB | -7.42 dB (ff_cold) |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -8.63 dB | -7.59 dB (ss_cold), unmet |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.072 | 1.069 (ff_cold) |
+| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.983 | 0.983 (ff_cold) |
+| Gain compression at 0 dBm against -20 dBm | at most 1 dB | -0.13 dB | -0.21 dB (ff_cold), an expansion |
+| Supply power | at most 0.5 mW at tt | 0.340 mW | |
+| M0's DC gate voltage against normal mode | within 10 mV | 0.003 mV | 0.003 mV (tt) |
+| Highest device voltage at 0 dBm | at most 1.98 V | 1.897 V | 2.097 V (ff_hot), unmet at ff_cold and ff_hot |
+| Gain 500 ns after each edge of the bypass pin against its final value | within 1 dB | 0.027 dB | 0.032 dB (ff_hot) |
+| Noise figure at 2.44 GHz | printed | 6.38 dB | 9.07 dB (ss_hot) |
+| IIP3, model from its bypass fit | at least +10 dBm | 10.50 dBm | 8.50 dBm (ff_cold), unmet |
+| Fit's miss at the -10 dBm check run | at most 0.3 | 0.19 | 0.32 (ff_cold), unmet |
+| Model gain against transistors in bypass | within 1 dB | 0.008 dB | 0.019 dB (ss_cold) |
+
+The NF stretch row (3.5 dB at every corner) is met. The S11 stretch row (-12 dB at every corner) is met at tt and the fast corners and missed at ss_hot and ss_cold (-10.48 dB), since the tap capacitor went to 0.075 pF for Rollett K with the bypass cell drawn; it is printed and gates nothing. The controller's rows run once, in Icarus and in the OpenROAD flow, and the flow times its own slow and fast corners.
 
 M0 draws 4.60 mA at tt and 4.53 to 4.70 mA over the corners (the sparam bench's m0_id_ma), and `make supply-sweep` moves it by 1.4% from 1.62 to 1.98 V (`doc/runs/supply_sweep.txt`). NF at tt is 0.14 dB above the 2.04 dB of the design before the review repairs. The replica bias bought most of it, because M0 now runs at 0.40 V of Vds where it had 0.89 V, and the coupled source bonds and the wiring order in the sizing script the rest.
 
-The hbm benches zap the unpowered macro in its package at 2 kV (JS-001: 100 pF, 1.5 kohm, 7.5 uH), every bonded signal pin against vss and vdd, vdd against vss and rf_in against rf_out, in both polarities, 20 zaps at every corner. The PDK's models give the grounded-gate clamp no snapback, so an RC-triggered clamp (a 1.17 us timer driving 2400 um of NMOS across the supply) stands beside it and holds vdd to 2.46 V at worst. Each ESD diode carries the well or substrate resistance of its drawing in place of the models' fixed body network (`doc/notes/esd-diode-resistance.md`). The datasheet's ESD section has every zap's figures. A supply ramp of 20 us leaves 0.038 uA in the clamps 5 us after its end at worst (the locked start-up row).
+The hbm benches zap the unpowered macro in its package at 2 kV (JS-001: 100 pF, 1.5 kohm, 7.5 uH), every bonded signal pin against vss and vdd, vdd against vss and rf_in against rf_out, in both polarities, 20 zaps at every corner. The PDK's models give the grounded-gate clamp no snapback, so an RC-triggered clamp (a 1.17 us timer driving 2400 um of NMOS across the supply) stands beside it and holds vdd to 2.44 V at worst. Each ESD diode carries the well or substrate resistance of its drawing in place of the models' fixed body network (the note "Series resistance of the ESD diodes"). The datasheet's ESD section has every zap's figures. A supply ramp of 20 us leaves 0.038 uA in the clamps 5 us after its end at worst (the locked start-up row).
 
 The open items, with their reasons, are listed in `signoff/pending`:
 
-- The device-voltage row misses at ff_cold (2.058 V) and ff_hot (2.045 V). The devices that set it sit on the test pin or across the rails, and at -10 dBm they see the 1.98 V supply plus the rails' RF motion (ff_cold waveforms of `signoff sim signoff/kagrel.toml soa --corner ff_cold --samples 0`). The detector's own devices stay at 1.52 V or below. Three recorded attempts (`doc/runs/soa_attempt_*.txt`) reached 2.051 V at best, and the row lists them as out of reach.
-- The HBM gate rows have no limit, because no gate-oxide breakdown figure of the kit's 1.8 V devices was found. At 2 kV the rf_in pad's own diodes, with their well resistance worked from the drawing, put up to 89.8 V on M0's gate, and the reference on iref sees 88.4 V (`doc/notes/esd-diode-resistance.md`). The zaps of the other pins keep M0's gate at 2.7 V or less.
-- Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.4 dBm at worst. A planted RC-timer fault, the timer capacitor on vdd, leaves the RC-triggered clamp off and is caught by the vdd row of the supply zaps (26 to 46 V against 9.36 V). A decade slip in the same mirror ratio is caught by the iip3 row.
+- The device-voltage row misses at ff_cold (2.052 V) and ff_hot (2.041 V). The devices that set it sit on the test pin or across the rails, and at -10 dBm they see the 1.98 V supply plus the rails' RF motion (ff_cold waveforms of `signoff sim signoff/kagrel.toml soa --corner ff_cold --samples 0`, on the design before the bypass). Three recorded attempts on that design (`doc/runs/soa_attempt_*.txt`) reached 2.051 V at best, and the row lists them as out of reach.
+- In bypass, S21 misses -10 dB at ss_hot (-11.47 dB) and ss_cold (-10.60 dB) and S11 misses -8 dB at ss_cold (-7.59 dB). The board match is fixed, so the path pays for the pad's conductance in series resistance; four recorded edits of the path (`make bypass-match-attempts`) trade one row against the other (the note "Bypass: gain and match against the plan's budget").
+- In bypass, the highest device voltage at 0 dBm misses at ff_cold (2.092 V) and ff_hot (2.097 V), where the cut-off M1 has its drain on the 1.98 V supply with the rails' ripple, and the devices across the rails reach 2.05 V as in normal mode. The model's bypass IIP3 misses +10 dBm at ff_cold (8.50 dBm), with its -10 dBm check at 0.32 against 0.3; three recorded attempts at tt (`make bypass-iip3-attempts`) did not lift it (the note "Bypass: device voltage and the model's fit at the fast corners").
+- The HBM gate rows have no limit, because no gate-oxide breakdown figure of the kit's 1.8 V devices was found. At 2 kV the rf_in pad's own diodes, with their well resistance worked from the drawing, put up to 90.1 V on M0's gate, and the reference on iref sees 88.7 V (the note "Series resistance of the ESD diodes"). The zaps of the other pins keep M0's gate at 2.7 V or less. The bypass path's DC blocks carry the RF pins' zaps onto its series switches, 54.9 V in the rf_out zaps and 50.0 V in the rf_in zaps, where every gate but M0's stayed at 4.1 V or less before the bypass (the note "Bypass: the path's DC blocks carry the zaps onto the switches", which proposes junction diodes from the path nodes to vdd; they are not in this design).
+- Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.4 dBm at worst. A planted RC-timer fault, the timer capacitor on vdd, leaves the RC-triggered clamp off and is caught by the vdd row of the supply zaps (26 to 46 V against 9.36 V). A decade slip in the same mirror ratio is caught by the iip3 row. The planted fault feed_left_on_in_bypass, M1's feed from the iref pin left on in bypass, is caught by the bypass settle row.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/`, and every row they run holds there (S21 13.07 dB, NF 2.70 dB, K 1.26 and a detector corner of 41.9 MHz at worst over the crossings, rerun on the design with the HBM check's clamp and iref pad, and M0 from 4.38 to 5.22 mA over the mismatch samples of the design before them).
 
 ## Drawn core
 
-`layout/kagrel_core.tcl` draws the core from the kit's Magic device generators with explicit placement and wires. M0 and M1 share their mid diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The replica of M1 sits in a ring of its own just above the reference, and the cascode's feed from iref runs across the top on metal 3. The ESD pads sit at the left (rf_in) and right (rf_out) edges, each PMOS in an n-well ring, and the iref pad sits on the rails beside the rf_in pad. Both supply clamps lie in a band under the rails, the RC-triggered clamp's NMOS in one row of 200 fingers with its timer and trigger beside it, and the grounded-gate clamp in ballasted fingers like the pads. The decoupling and snubber capacitors fill the lower part. `doc/notes/layout-core.md` has the arrangement and the generator traps.
+`layout/kagrel_core.tcl` draws the core from the kit's Magic device generators with explicit placement and wires. M0 and M1 share their mid diffusion in one row of 180 fingers, the bias reference sits beside M0 in M0's finger geometry with a dummy at each end, and a substrate-tap ring encloses them. The replica of M1 sits in a ring of its own just above the reference, and the cascode's feed from iref runs across the top on metal 3. The ESD pads sit at the left (rf_in) and right (rf_out) edges, each PMOS in an n-well ring, and the iref pad sits on the rails beside the rf_in pad. Both supply clamps lie in a band under the rails, the RC-triggered clamp's NMOS in one row of 200 fingers with its timer and trigger beside it, and the grounded-gate clamp in ballasted fingers like the pads. The decoupling and snubber capacitors fill the lower part. The bypass path, the drain hold and their bias resistors sit above the RF rows, with the input DC block over the rf_in pad and the cascode's cut-off devices beside XRCAS. The notes "Layout of the core" and "Layout of the gain-step bypass" have the arrangement and the generator traps.
 
 | Figure | Value |
 |---|---|
-| Size | 197.2 um by 231.8 um |
-| Area (bounding box) | 45,696 um2 |
+| Size | 197.2 um by 273.0 um |
+| Area (bounding box) | 53,829 um2 |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS | match |
-| Extracted wiring capacitance | 3,731 fF, of which 1,983 fF between vdd and vss |
-| core_s21, core alone in the fixture | 13.79 dB at tt, 12.96 dB at worst (ss_hot) |
+| Extracted wiring capacitance | @@CORE_WIRING@@ |
+| core_s21, core alone in the fixture | @@CORE_S21@@ |
 
 These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, which ends SIGNOFF PASS. The planted fault layout_dropped_contact, a missing via2 between M0's source and Cex's bottom plate, fails its LVS.
 
@@ -130,7 +152,7 @@ These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, w
 - M0's gate resistance (1.72 ohm for 90 fingers of 3 um fed from both ends) is absent from the kit's models and from a capacitance-only extraction. It stands as a resistor in the package fixture ahead of the core's gate port, so it also carries Cex's current, which overstates its noise. `make gate-noise` puts its share of NF at 0.28 dB at tt on the schematic core. In the drawing each finger is contacted at one end and reaches the other end's contact through the poly bar that joins the fingers, which the 1.72 ohm does not count.
 - The PDK's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp's share of a positive zap is not simulated, and the ESD diodes' series resistance is worked from the drawing by sheet resistance, which leaves out conductivity modulation, so the HBM pad voltages are an upper bound.
 - Only the bonds of one net are coupled (the source pair and each supply pair). Bonds of different nets, such as the gate bond beside a source bond, are left uncoupled until the pad order is fixed.
-- The sizing script centres the match with the extracted wiring but with M0 and M1 as single nf = 90 instances. The extraction splits them into fingers, which the kit's models give about 8% less gm, so the S11 dip sits at 2.42 GHz at tt. With the tap matched, the tank's loaded Q is about 1.4, so S21 is nearly flat and falls by about 0.35 dB across the band.
+- The sizing script centres the match with the extracted wiring but with M0 and M1 as single nf = 90 instances. The extraction splits them into fingers, which the kit's models give about 8% less gm, so the S11 dip sits near 2.40 GHz at tt. With the tap matched, the tank's loaded Q is low, so S21 is nearly flat and falls by about 0.6 dB from its peak near 2.35 GHz to 2.48 GHz at tt (`doc/runs/curves_sparam.txt`).
 
 ## Commands
 
@@ -147,7 +169,7 @@ make ci-time  # wall times of the last make test, whole and per bench, into doc/
 
 `make` runs the benches of TT_BENCHES in one signoff sim at tt without the mismatch samples, JOBS at a time (every core by default), into `build/benches`. The samples run in `make test`, which stamps its start and end in `build/ci_time`. `make ci-time` reads those stamps and the run folders that signoff run leaves in `build/signoff`, and fails if any of them is missing or unreadable.
 
-`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, the supply sweep of M0's current, mismatch, crossings, the pad PMOS at ESD currents and the positive zaps of every pin to vss), and `make layout-plot` redraws the layout picture. The datasheet's records come from `make characteristics` (every row's bench at the five corners, with each zap's figures in `doc/runs/characteristics_hbm.txt`) and `make curves` (the swept S-parameters, noise figure and detector level), and `make plots` draws its curves from them. `.ci/run` installs what it needs and calls `make test`.
+`make sweeps` reruns the recorded runs in `doc/runs/` (gate noise, compression, third-order phase, the supply sweep of M0's current, mismatch, crossings, the pad PMOS at ESD currents and the positive zaps of every pin to vss), and `make layout-plot` redraws the layout picture. Three records of the bypass mode have targets of their own: `make bypass-match-attempts` (the bypass S21 and S11 at every corner against edits of the path), `make bypass-iip3-attempts` (the model's bypass fit at tt against edits of the path) and `make model-reltol` (the bypass fit at two tolerances). The datasheet's records come from `make characteristics` (every row's bench at the five corners, with each zap's figures in `doc/runs/characteristics_hbm.txt`) and `make curves` (the swept S-parameters, noise figure and detector level), and `make plots` draws its curves from them. `.ci/run` installs what it needs and calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, tclsh, Magic, netgen, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. `make plots` also needs matplotlib, which CI does not use. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

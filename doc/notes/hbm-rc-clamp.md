@@ -1,6 +1,6 @@
 # HBM check and the RC-triggered clamp
 
-The hbm benches zap the unpowered macro in its package with the JS-001 network (100 pF at 2 kV, 1.5 kohm, 7.5 uH) over 1 us, 20 zaps in five decks of four. The fixture (`benches/kagrel_hbm.inc`) keeps the bonds of the bench fixture, adds a 1 nH bond on iref and test_pin, and drops the board. The zapped pin takes the network through a relay of 1 mohm, the ground pin goes to the tester's ground, and every other pin floats on 1 Gohm. `benches/hbm.tcl` finds the ESD devices in the simulated netlist, gives each the well resistance of `doc/notes/esd-diode-resistance.md`, and reads each zap's waveforms for the figures.
+The hbm benches zap the unpowered macro in its package with the JS-001 network (100 pF at 2 kV, 1.5 kohm, 7.5 uH) over 1 us, 20 zaps in five decks of four. The fixture (`benches/kagrel_hbm.inc`) keeps the bonds of the bench fixture, adds a 1 nH bond on iref and test_pin, and drops the board. The zapped pin takes the network through a relay of 1 mohm, the ground pin goes to the tester's ground, and every other pin floats on 1 Gohm. `benches/hbm.tcl` finds the ESD devices in the simulated netlist, gives each the well resistance of the note "Series resistance of the ESD diodes", and reads each zap's waveforms for the figures.
 
 ## Without the RC clamp
 

@@ -27,3 +27,5 @@ C2 is now 0.25 pF (`tap_cap`), and the script re-solved the tank around it (C1 0
 The bypass cell's drawing puts the bottom plates of the output DC blocks (72 fF) on the tap and the drain hold's plates on hold_mid, which the schematic's MIMs do not carry. On the extraction with C2 at 0.25 pF, K fell to 0.85 at tt and 0.45 at ss_cold near 4.5 to 5 GHz. C2 at 0.15 pF, with the tank re-solved, gave 0.886 at ss_cold at 4.73 GHz on the drawing with 30 um switches (`signoff sim signoff/kagrel.toml sparam --samples 0`, this issue's run). In copies of that ss_cold deck, C2 at 7 um gave 1.22 and at 6 um 1.37, and a 25 ohm resistor in series with C2 also gave 1.37.
 
 C2 is now 0.075 pF (`tap_cap`), with the tank re-solved around it (C1 0.652 pF, Rd 822 ohm, Ld 3.893 nH). The extracted core then gives K of 1.31 or more at every corner (1.37 at ss_cold), with S21 of 12.38 dB or more.
+
+The smaller C2 costs the S11 stretch goal at the slow corners: on the extracted core S11 is -10.48 dB at ss_hot and ss_cold against the goal's -12 dB, where it was -12.46 dB with C2 at 0.25 pF before the bypass cell (`make characteristics` of 2026-12-25 and of 2026-12-24). The locked S11 row (-8 dB) holds at every corner, and the stretch row gates nothing.
