@@ -270,7 +270,7 @@ Review of the plan after the specification
      - An RC clamp of 100 to 300 ns lets go during the HBM decay, and M0's gate is driven back toward 12 V.
      - blocker
      - A time constant of 1 to 1.5 us, 1 us zap windows, a 20 us supply ramp for the start-up row and the ramp current on a row of its own.
-     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row; 2.44 V with the bypass in, in `make characteristics` of 2026-12-25), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 26.3 to 45.9 V over the corners and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
+     - The RC-triggered clamp's timer is 1.17 us at tt and 0.89 to 1.50 us over the corners. The hbm benches run 1 us windows and save vdd and the trigger's nets. Over the vdd zaps the clamp holds vdd to 2.46 V at worst (the hbm_supply_vdd row; 2.44 V with the bypass in, in ``make characteristics`` of 2026-12-25), and the planted fault rc_timer_on_vdd, which leaves the clamp off, lifts it to 26.3 to 45.9 V over the corners and fails that row. The powerup bench's startup row (0.038 uA at worst) and powerup_ramp row (0.027 mA at worst).
    * - P3
      - The zap list left out iref, which has no ESD, and the rf_in to rf_out pair.
      - blocker
