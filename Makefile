@@ -172,11 +172,11 @@ bypass-iip3-attempts:
 	rm -rf build/runs/bypass_iip3
 	# signoff sim exits 1 when a row misses, which the bypass IIP3 row does; the tone tables
 	# must still be there
-	-$(SIGNOFF) sim signoff/kagrel.toml model --corner tt --schematic --samples 0 --out build/runs/bypass_iip3 > build/runs/bypass_iip3.txt
-	set -e; folder=build/runs/bypass_iip3/spec/model/tt; \
+	-$(SIGNOFF) sim signoff/kagrel.toml model_bypass --corner tt --schematic --samples 0 --out build/runs/bypass_iip3 > build/runs/bypass_iip3.txt
+	set -e; folder=build/runs/bypass_iip3/spec/model_bypass/tt; \
 	for level in m15 m5 m10; do test -s $$folder/tone_$${level}_bypass.txt; done; \
 	for name in $(BYPASS_IIP3_ATTEMPTS); do \
-	  { echo "# written by make bypass-iip3-attempts: the bypass tone decks of signoff sim signoff/kagrel.toml model --corner tt --schematic --samples 0, rerun by benches/sweeps/bypass_iip3_attempt.sh on its netlist with one edit"; \
+	  { echo "# written by make bypass-iip3-attempts: the bypass tone decks of signoff sim signoff/kagrel.toml model_bypass --corner tt --schematic --samples 0, rerun by benches/sweeps/bypass_iip3_attempt.sh on its netlist with one edit"; \
 	    echo "as designed:"; tclsh benches/sweeps/bypass_refit.tcl $$folder; \
 	    echo "attempt $$name:"; benches/sweeps/bypass_iip3_attempt.sh $$folder $$name; } > doc/runs/bypass_iip3_attempt_$$name.txt; \
 	  cat doc/runs/bypass_iip3_attempt_$$name.txt; \
@@ -188,17 +188,17 @@ MODEL_RELTOLS := 1e-3 1e-4
 .PHONY: model-reltol
 model-reltol: layout model
 	mkdir -p doc/runs build/runs
-	echo "# written by make model-reltol: MODEL_TONE_RELTOL=R signoff sim signoff/kagrel.toml model --corner tt --samples 0, R in $(MODEL_RELTOLS), on the extracted core; the bypass fit's figures from the bench's log" \
+	echo "# written by make model-reltol: MODEL_TONE_RELTOL=R signoff sim signoff/kagrel.toml model_bypass --corner tt --samples 0, R in $(MODEL_RELTOLS), on the extracted core; the bypass fit's figures from the bench's log" \
 	  > doc/runs/model_bypass_reltol.txt
 	status=0; for reltol in $(MODEL_RELTOLS); do \
 	  rm -rf build/runs/model_reltol_$$reltol; \
-	  MODEL_TONE_RELTOL=$$reltol $(SIGNOFF) sim signoff/kagrel.toml model --corner tt --samples 0 \
+	  MODEL_TONE_RELTOL=$$reltol $(SIGNOFF) sim signoff/kagrel.toml model_bypass --corner tt --samples 0 \
 	    --out build/runs/model_reltol_$$reltol > build/runs/model_reltol_$$reltol.txt 2>&1; \
-	  log=build/runs/model_reltol_$$reltol/spec/model/tt/command.log; \
+	  log=build/runs/model_reltol_$$reltol/spec/model_bypass/tt/command.log; \
 	  if figures=$$($(LOG_FIGURES) $$log | tr ',' '\n' | grep -E 'a1_bypass|a3_bypass|check_error_bypass|fitted_iip3_bypass' | paste -sd, - | sed 's/^ *//'); \
 	     [ -n "$$figures" ]; then \
-	    echo "model tt, reltol $$reltol: $$figures" >> doc/runs/model_bypass_reltol.txt; \
-	  else echo "model tt, reltol $$reltol: FAILED, no bypass fit in $$log" >> doc/runs/model_bypass_reltol.txt; status=1; fi; \
+	    echo "model_bypass tt, reltol $$reltol: $$figures" >> doc/runs/model_bypass_reltol.txt; \
+	  else echo "model_bypass tt, reltol $$reltol: FAILED, no bypass fit in $$log" >> doc/runs/model_bypass_reltol.txt; status=1; fi; \
 	done; cat doc/runs/model_bypass_reltol.txt; exit $$status
 
 # The bypass S21 and S11 rows at every corner, against one edit of the extracted netlist each.
@@ -292,7 +292,7 @@ plots:
 
 # DATASHEET FIGURES
 # every row's bench at the five locked corners without mismatch, for the datasheet's tables
-CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd soa $(HBM_BENCHES) powerup bypass soa_bypass bypass_settle model logic flow
+CHARACTERISTIC_BENCHES := sparam noise detector detector_corner power function testmode esd soa $(HBM_BENCHES) powerup bypass soa_bypass bypass_settle model model_bypass logic flow
 .PHONY: characteristics
 
 characteristics:
@@ -303,14 +303,14 @@ characteristics:
 	{ echo "# written by make characteristics: signoff sim signoff/kagrel.toml $(CHARACTERISTIC_BENCHES) --samples 0"; \
 	  if [ $$status -ne 0 ]; then echo "# FAILED: $$(grep -m 1 -E '^row [^,]*, missed|[Ee]rror:|FAIL' build/runs/characteristics.txt)"; fi; \
 	  cat build/runs/characteristics/spec/values.csv; } > doc/runs/characteristics.csv; \
-	echo "# written by make characteristics: the model bench's fitted figures at each corner, from its own log" \
+	echo "# written by make characteristics: the model benches' fitted figures at each corner, from their own logs" \
 	  > doc/runs/characteristics_model.txt; \
-	for corner in $(CURVE_CORNERS); do \
-	  log=build/runs/characteristics/spec/model/$$corner/command.log; \
+	for bench in model model_bypass; do for corner in $(CURVE_CORNERS); do \
+	  log=build/runs/characteristics/spec/$$bench/$$corner/command.log; \
 	  if figures=$$($(LOG_FIGURES) $$log); then \
-	    echo "model $$corner: $$figures" >> doc/runs/characteristics_model.txt; \
-	  else echo "model $$corner: FAILED, no figures in $$log" >> doc/runs/characteristics_model.txt; status=1; fi; \
-	done; \
+	    echo "$$bench $$corner: $$figures" >> doc/runs/characteristics_model.txt; \
+	  else echo "$$bench $$corner: FAILED, no figures in $$log" >> doc/runs/characteristics_model.txt; status=1; fi; \
+	done; done; \
 	echo "# written by make characteristics: each hbm bench's figures at each corner, from its post script's log" \
 	  > doc/runs/characteristics_hbm.txt; \
 	for bench in $(HBM_BENCHES); do for corner in $(CURVE_CORNERS); do \

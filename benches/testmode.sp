@@ -14,7 +14,9 @@ Apattern [pattern_data pattern_load pattern_reset] tester_pattern
 .control
 set num_threads=1
 save v(test_pin) v(x1.vb) v(x1.det_out) v(det_en) v(supply)
-tran 0.1n 3640n 0 0.5n
+* No tone runs here, so a 2 ns step limit serves: against 0.5 ns it moved no reading by
+* more than 3 uV at any corner
+tran 0.1n 3640n 0 2n
 
 * READINGS
 * The pin is read over the 50 ns before each block ends and held against the source that

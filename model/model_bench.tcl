@@ -232,8 +232,7 @@ echo "gain_db = $&gain_db"
 }
 
 # MODEL
-# The card is a dict of model parameters. The bypass run carries the normal set as well,
-# so that only the bypass parameter selects the set that runs.
+# The card is a dict of model parameters; bypass 1 in it selects the bypass set.
 proc model_runs {osdi card tone_dbm} {
     global frequency directory two_tone_frequencies product_frequencies two_tone_window two_tone_step
     set emf [expr {2.0*[fit::incident_amplitude $tone_dbm]}]
@@ -307,9 +306,12 @@ proc show {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc main {} {
-    global root directory fit_levels check_level two_tone_backoff model_nf_tolerance
-    global bypass_fit_levels bypass_check_level
+# The bench runs one mode, named on its command line: normal fits and checks the normal
+# set, bypass the bypass set. They are two benches, so that a fault aimed at a normal-mode
+# row runs the normal fit alone.
+proc main {mode} {
+    global root directory
+    mode_suffix $mode
     set root [pwd]
     foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
         environment $name
@@ -329,6 +331,11 @@ setcs sourcepath = ( \$sourcepath $root )
 
     # The bench compiles its own copy, so the model it judges is the source as it stands.
     set osdi [compile_model [file join $root model kagrel_lna.va] $directory]
+    ${mode}_mode $osdi
+}
+
+proc normal_mode {osdi} {
+    global fit_levels check_level two_tone_backoff model_nf_tolerance
 
     # FIT
     # complex gains at two levels well below P1dB and a check at a third, as the design
@@ -357,6 +364,10 @@ setcs sourcepath = ( \$sourcepath $root )
     }
     show iip3_dbm [dict get $model iip3_dbm]
     show gain_error_db [expr {abs([dict get $model model_gain_db] - $transistor_gain_db)}]
+}
+
+proc bypass_mode {osdi} {
+    global bypass_fit_levels bypass_check_level two_tone_backoff model_nf_tolerance
 
     # BYPASS FIT
     set coefficients [transistor_fit $bypass_fit_levels $bypass_check_level bypass]
@@ -373,10 +384,10 @@ setcs sourcepath = ( \$sourcepath $root )
 
     # BYPASS MODEL
     # The normal run's backoff without its cap at -30 dBm. Capped, the products of a bypass
-    # IIP3 near +8 dBm would come out under 1 uV, below ngspice's vntol.
+    # IIP3 near +8 dBm would come out under 1 uV, below ngspice's vntol. The card leaves the
+    # normal set at the model's defaults, so only the bypass set can give these figures.
     set tone_dbm [expr {floor($fitted_iip3_bypass) - $two_tone_backoff}]
-    set card [dict create a1 $a1 a3 $a3 nf_db $nf_db \
-        bypass 1 a1_bypass $a1_bypass a3_bypass $a3_bypass nf_db_bypass $nf_bypass_db]
+    set card [dict create bypass 1 a1_bypass $a1_bypass a3_bypass $a3_bypass nf_db_bypass $nf_bypass_db]
     set model [model_runs $osdi $card $tone_dbm]
     show two_tone_bypass_dbm $tone_dbm
     show model_gain_bypass_db [dict get $model model_gain_db]
@@ -390,7 +401,11 @@ setcs sourcepath = ( \$sourcepath $root )
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {main} message]} {
+    if {[llength $argv] != 1} {
+        puts stderr "model_bench: usage: tclsh model_bench.tcl normal|bypass"
+        exit 1
+    }
+    if {[catch {main [lindex $argv 0]} message]} {
         puts stderr "model_bench: $message"
         exit 1
     }

@@ -295,7 +295,7 @@ The model bench (`signoff sim signoff/kagrel.toml model`) fits the model at each
 
 At -30 dBm the fit misses the transistors' gain by 0.01 to 0.06 of the third-order term there, against the bench's tolerance of 0.3. The two-tone run drives the model 30 dB below its fitted IIP3 and reads the third-order products at 2.437 and 2.443 GHz from its spectrum.
 
-In bypass the third-order term at -35 and -25 dBm lies below the fit's own error, so the same bench fits the bypass parameters from single-tone runs of the whole macro in bypass at -15 and -5 dBm and checks them at -10 dBm. nf_db_bypass is the transistors' .noise figure in bypass. The two-tone run in bypass drives the model about 30 dB below its fitted bypass IIP3.
+In bypass the third-order term at -35 and -25 dBm lies below the fit's own error, so the same bench, run in its bypass mode (`signoff sim signoff/kagrel.toml model_bypass`, the same command with the mode named), fits the bypass parameters from single-tone runs of the whole macro in bypass at -15 and -5 dBm and checks them at -10 dBm. The two modes run as two benches, so that a fault aimed at a normal-mode row runs the normal fit alone. nf_db_bypass is the transistors' .noise figure in bypass. The two-tone run in bypass drives the model about 30 dB below its fitted bypass IIP3.
 
 | Corner | a1_bypass (V/V) | a3_bypass (1/V²) | G3 from G1 | Check miss at -10 dBm | nf_db_bypass | Transistor gain | Model gain | Bypass IIP3 |
 |---|---|---|---|---|---|---|---|---|

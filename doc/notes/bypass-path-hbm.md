@@ -10,4 +10,4 @@ The path is blocked at both ends by MIMs and its terminals are biased through 60
 
 ## Fix
 
-Not made in the bypass issue. A copy of the tt run folders of hbm_rf_in and hbm_rf_out from the same run, with two off PMOS of 4 um (drain on path_in or path_mid, gate, source and body on vdd) added to the extracted core's netlist and run by hand with ngspice, held path_mid to 5.7 V and path_in to 4.4 V over the eight zaps, against 48.7 and 49.8 V; that deck is not kept. It is not the fix to draw. An off PMOS on path_in would see vdd against the path's swing in bypass, about 2.1 V at a 0 dBm input with the path at vdd/6, over the soa limit of 1.98 V, and those runs kept the kit's fixed body network, which the note "Series resistance of the ESD diodes" shows to be lower than the drawn well's. The candidate is a kit junction diode from each path node to vdd, which has no oxide and whose series resistance the kit gives per area (about 30 ohm at 20 um2, from the model's 600 ohm um2), drawn into the core with its load put into the sizing script. Until then the datasheet's ESD section prints these figures as measured.
+Not made in the bypass issue. A copy of the tt run folders of hbm_rf_in and hbm_rf_out from the same run, with two off PMOS of 4 um (drain on path_in or path_mid, gate, source and body on vdd) added to the extracted core's netlist and run by hand with ngspice, held path_mid to 5.7 V and path_in to 4.4 V over the eight zaps, against 48.7 and 49.8 V; that deck is not kept. It is not the fix to draw. An off PMOS on path_in would see vdd against the path's swing in bypass, about 2.1 V at a 0 dBm input with the path at vdd/6, over the soa limit of 1.98 V, and those runs kept the kit's fixed body network, which the note "Series resistance of the ESD diodes" shows to be lower than the drawn well's. The candidate is a kit junction diode from each path node to vdd (sky130_fd_pr__diode_pd2nw_05v5), which has no oxide and whose series resistance the kit gives per area. The same copies with two such diodes of 20 um2 (about 11 fF each at 1.5 V of reverse bias) in place of the PMOS held path_in to 3.4 V in rf_in_pos_vss, but the next zap, rf_in_neg_vss, crawled: its transient took steps of a fraction of a picosecond near 167 ns and was stopped after 25 minutes, where the bench's zaps take about a minute each. So the diodes need the cause of that stall found before they go into the drawing, with their load in the sizing script. Until then the datasheet's ESD section prints these figures as measured.
