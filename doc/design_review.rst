@@ -112,9 +112,9 @@ Findings from the design work
      - 400 ohm in series with the cascode bypass, carried by the sizing script together with the extracted wiring. The gain target is 14 dB.
      - The k and delta rows on the extracted core (K of 1.32 at worst) and ``make crossings`` (1.30 at worst).
    * - D5
-     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current, but the model's IIP3 stays between -3.40 and -1.86 dBm over the corners, against -3.89 to -2.07 dBm as designed (the fault's run in the ``signoff run`` of the HBM check's ``.ci/run``, and ``make characteristics``), because the third-order term falls with the gain. The iip3 row cannot see it.
+     - The planted mirror fault, the reference's two dummies strapped in, halves M0's current, but the model's IIP3 stays between -3.29 and -1.20 dBm over the corners, against -3.65 to -1.45 dBm as designed (the fault's run in the ``signoff run`` of the bypass issue's last ``.ci/run``, and ``make characteristics`` of 2026-12-25), because the third-order term falls with the gain. The iip3 row cannot see it.
      - minor
-     - It stays as a listed miss. A second mirror fault, a decade slip in the ratio (twenty reference fingers), takes M0 to 0.47 to 0.77 mA and the IIP3 to -10.2 to -14.1 dBm.
+     - It stays as a listed miss. A second mirror fault, a decade slip in the ratio (twenty reference fingers), takes M0 to 0.55 to 0.61 mA and the IIP3 to -11.7 to -13.0 dBm in the same run, and fails the iip3 row at every corner.
      - The mirror_dummies_strapped fault (listed miss) and the mirror_ratio_decade fault on the iip3 row, both with the layout rebuilt. The note "Model: mirror-ratio slips against the IIP3 limit" has the figures of both.
 
    * - D6
@@ -313,7 +313,7 @@ Second review of the plan after the specification
      - With M1's feed left on in bypass, the iref pin would need 152 uA from a 100 uA source and M0's gate sags by 80 mV 500 ns after bypass ends.
      - major
      - Open the feed between the pin and XRCAS in bypass, with a gate-bias row and a fault aimed at the settle row.
-     - XMFEED opens M1's feed between the iref pin and XRCAS in bypass and XMCASOFF pulls M1's gate low. The bypass_gate row (0.003 mV at worst) and the bypass_settle row (0.032 dB at worst). The planted fault feed_left_on_in_bypass keeps XMFEED on in bypass; it fails the bypass_settle row in the ``signoff run`` of ``.ci/run``.
+     - XMFEED opens M1's feed between the iref pin and XRCAS in bypass and XMCASOFF pulls M1's gate low. The bypass_gate row (0.003 mV at worst) and the bypass_settle row (0.032 dB at worst). The planted fault feed_left_on_in_bypass keeps XMFEED on in bypass; in the ``signoff run`` of the bypass issue's last ``.ci/run`` it fails the bypass_settle row at every corner, 1.12 to 1.46 dB against 1 dB, with M0's gate 38 to 45 mV low 500 ns after bypass ends (the plan's case put it at 80 mV).
    * - P9
      - The plan took the kit's junctions as having no series resistance, so the gate rows could pass on diodes far too small.
      - major
@@ -341,7 +341,7 @@ Review of the review repairs
      - ``.ci/run`` took 25 min 30 s on 8 cores, set by the soa bench's two 120 ns runs and the 16 detector mismatch samples.
      - major
      - The longest decks were shortened before the zaps went in (``doc/runs/deck_shortening.txt``), and each issue's last CI run rewrites the time record.
-     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the HBM check's last ``.ci/run`` on a clean clone: ``make test`` took 1386 s (23.1 min) on 8 cores with the 20 zaps in, spec 830 s and faults 463 s (an earlier run of the same design took 1086 s), against 1153 s and 268 s before. An earlier run of the same work, before the detector's runs were cut from 80 to 60 ns each, took 1367 s once, and the whole .ci/run took 25 min 58 s on a second try, with faults at 488 s (``doc/runs/deck_shortening.txt`` has both cuts).
+     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the bypass issue's last ``.ci/run`` on a clean clone: ``make test`` took 1357 s (22.6 min) on 8 cores and the whole ``.ci/run`` 1359 s, spec 893 s and faults 370 s. An earlier run of the same work, with the model's two modes in one bench and the testmode bench at a 0.5 ns step, took 2117 s on a machine shared with two other ngspice runs for most of its spec check, with faults at 779 s, because each fault runs its corners one at a time and the mirror faults ran the bypass fit as well; the model bench now runs one mode a bench (model and model_bypass), and ``doc/runs/deck_shortening.txt`` has the testmode cut. Before the bypass, the HBM check's last run took 1386 s (spec 830 s, faults 463 s).
    * - Q2
      - D5 and ``signoff/pending`` gave different IIP3 figures for the strapped-dummy fault.
      - minor

@@ -66,13 +66,13 @@ The corner figures are from `make characteristics` of 2026-12-25 (`doc/runs/char
 
 | Row | Limit | tt | Worst (corner) | Mismatch worst |
 |---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.25 dB | 12.38 dB (ss_hot) | @@MM_S21@@ |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 2.17 dB | 2.67 dB (ss_hot) | @@MM_NF@@ |
+| S21, 2.40 to 2.48 GHz | at least 10 dB | 13.25 dB | 12.38 dB (ss_hot) | 12.81 dB |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.17 dB | 2.67 dB (ss_hot) | 2.25 dB |
 | Noise figure at tt against the design before the bypass, 2.18 dB (project row) | at most 0.1 dB higher | 0.01 dB lower | | |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -12.5 dB | -10.5 dB (ss_hot) | |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.33 | 1.31 (ff_hot) | |
 | abs(Delta), 0.1 to 10 GHz (project row) | at most 1 | 0.987 | 0.988 (ss_hot) | |
-| Detector rise, -30 to -20 dBm | at least 20 mV | 98.0 mV | 75.7 mV (ss_hot) | @@MM_DET@@ |
+| Detector rise, -30 to -20 dBm | at least 20 mV | 98.0 mV | 75.7 mV (ss_hot) | 91.1 mV |
 | Detector filter corner at the test pin (project row) | at least 20 MHz | 45.5 MHz | 38.2 MHz (ss_hot) | |
 | Supply power, worst mode | at most 15 mW | 9.04 mW | | |
 | Transient gain of the whole macro, -30 dBm | at least 10 dB | 13.52 dB | 12.69 dB (ss_hot) | |
@@ -125,7 +125,7 @@ The open items, with their reasons, are listed in `signoff/pending`:
 - In bypass, S21 misses -10 dB at ss_hot (-11.47 dB) and ss_cold (-10.60 dB) and S11 misses -8 dB at ss_cold (-7.59 dB). The board match is fixed, so the path pays for the pad's conductance in series resistance; four recorded edits of the path (`make bypass-match-attempts`) trade one row against the other (the note "Bypass: gain and match against the plan's budget").
 - In bypass, the highest device voltage at 0 dBm misses at ff_cold (2.092 V) and ff_hot (2.097 V), where the cut-off M1 has its drain on the 1.98 V supply with the rails' ripple, and the devices across the rails reach 2.05 V as in normal mode. The model's bypass IIP3 misses +10 dBm at ff_cold (8.50 dBm), with its -10 dBm check at 0.32 against 0.3; three recorded attempts at tt (`make bypass-iip3-attempts`) did not lift it (the note "Bypass: device voltage and the model's fit at the fast corners").
 - The HBM gate rows have no limit, because no gate-oxide breakdown figure of the kit's 1.8 V devices was found. At 2 kV the rf_in pad's own diodes, with their well resistance worked from the drawing, put up to 90.1 V on M0's gate, and the reference on iref sees 88.7 V (the note "Series resistance of the ESD diodes"). The zaps of the other pins keep M0's gate at 2.7 V or less. The bypass path's DC blocks carry the RF pins' zaps onto its series switches, 54.9 V in the rf_out zaps and 50.0 V in the rf_in zaps, where every gate but M0's stayed at 4.1 V or less before the bypass (the note "Bypass: the path's DC blocks carry the zaps onto the switches", which proposes junction diodes from the path nodes to vdd; they are not in this design).
-- Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.4 dBm at worst. A planted RC-timer fault, the timer capacitor on vdd, leaves the RC-triggered clamp off and is caught by the vdd row of the supply zaps (26 to 46 V against 9.36 V). A decade slip in the same mirror ratio is caught by the iip3 row. The planted fault feed_left_on_in_bypass, M1's feed from the iref pin left on in bypass, is caught by the bypass settle row.
+- Two planted faults are listed misses: the ESD junction fault, which no row aimed at S11 can see on the drawn pad, and the mirror fault that straps in the reference's dummies, which halves M0's current but leaves the model's IIP3 at -3.3 dBm at worst. A planted RC-timer fault, the timer capacitor on vdd, leaves the RC-triggered clamp off and is caught by the vdd row of the supply zaps (26 to 46 V against 9.36 V). A decade slip in the same mirror ratio is caught by the iip3 row. The planted fault feed_left_on_in_bypass, M1's feed from the iref pin left on in bypass, is caught by the bypass settle row at every corner: 500 ns after bypass ends the gain is still 1.12 to 1.46 dB off its final value, with M0's gate 38 to 45 mV low.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corners where the supply and temperature ranges cross the process and passive corners, and `make mismatch` records S11, Rollett K and M0's current over the mismatch samples. Both are recorded in `doc/runs/`, and every row they run holds there (S21 13.07 dB, NF 2.70 dB, K 1.26 and a detector corner of 41.9 MHz at worst over the crossings, rerun on the design with the HBM check's clamp and iref pad, and M0 from 4.38 to 5.22 mA over the mismatch samples of the design before them).
 
@@ -139,8 +139,8 @@ Outside CI, `make crossings` runs each block's shortest bench at the corners whe
 | Area (bounding box) | 53,829 um2 |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS | match |
-| Extracted wiring capacitance | @@CORE_WIRING@@ |
-| core_s21, core alone in the fixture | @@CORE_S21@@ |
+| Extracted wiring capacitance | 4,331 fF, of which 1,988 fF between vdd and vss |
+| core_s21, core alone in the fixture | 13.32 dB at tt, 12.44 dB at worst (ss_hot) |
 
 These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, which ends SIGNOFF PASS. The planted fault layout_dropped_contact, a missing via2 between M0's source and Cex's bottom plate, fails its LVS.
 

@@ -129,7 +129,7 @@ Supply power is bounded at the typical corner only. At tt it is 8.60 mW in norma
 
 The highest device voltage misses its 1.98 V row at ff_cold (2.052 V) and ff_hot (2.041 V), where the supply itself is 1.98 V. The test pin's ESD PMOS sets it, because at -10 dBm both rails move by about 50 mV against the board ground while the tester's 5 pF holds the pin, and the devices across the rails see about 19 mV of ripple (ff_cold waveforms of `signoff sim signoff/kagrel.toml soa --corner ff_cold --samples 0`, on the design before the bypass). The row is listed as unmet, with three recorded attempts that reached 2.051 V at best on that design.
 
-Over 16 fixed-seed mismatch samples at tt, in the `signoff run` of the last `.ci/run`, S21 stays at 13.55 dB or more, the noise figure at 2.22 dB or less and the detector rise at 106 mV or more.
+Over 16 fixed-seed mismatch samples at tt, in the `signoff run` of the bypass issue's last `.ci/run` (2026-12-25), S21 stays at 12.81 dB or more, the noise figure at 2.25 dB or less and the detector rise at 91.1 mV or more.
 
 ## Curves
 
