@@ -160,7 +160,14 @@ wrdata %s v(sig) v(port2)
 } [expr {2.0*$amplitude}] $frequency $step $stop $step $table]
     write_file [file join $directory $name.sp] $deck
     run_ngspice [file join $directory $name.sp]
+    tone_table_gain $table $dbm
+}
 
+# Complex gain at the tone from a table of v(sig) and v(port2), read over the last
+# window_periods of the run
+proc tone_table_gain {table dbm} {
+    global frequency window_periods
+    set amplitude [fit::incident_amplitude $dbm]
     set columns [spectrum::read_table $table]
     set times [spectrum::column $columns time]
     set window [expr {$window_periods/$frequency}]
