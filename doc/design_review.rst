@@ -195,6 +195,11 @@ Findings of the review of the first landing
      - minor
      - The bench prints the phase change between the levels in millidegrees, because ngspice's echo keeps six digits.
      - ``doc/runs/g3_phase.txt`` (-21.7 to -88.5 millidegrees).
+   * - V11
+     - The documents left the bond order open. A src, vdd or vss bond beside rf_in, or src beside vss, fails the Rollett K or S11 row.
+     - major
+     - The datasheet and README name the order.
+     - Reading.
 
 Findings of the review of the drawn core
 ----------------------------------------

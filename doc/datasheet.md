@@ -35,12 +35,12 @@ For strong inputs the receiver's AGC can step the gain down by about 23 dB with 
 
 | Pin | Type | Function |
 |---|---|---|
-| rf_in | RF input | Amplifier input at the pad, with ESD diodes. It needs the board match and gate bond of the external parts table. |
+| rf_in | RF input | Amplifier input at the pad, with ESD diodes. It needs the board match, the gate bond and the bond order of the external parts. |
 | gate | internal | M0's gate, joined to rf_in by the on-chip trace |
 | src | RF | M0's source, bonded to the package ground by two bonds of its own, apart from vss |
 | drain | RF | Cascode drain, fed from vdd through the drain spiral Ld |
 | rf_out | RF output | Tap output, matched to 50 ohm and held at vdd/2. It needs a DC block. |
-| iref | bias input | Bias current of 100 uA, sourced into the pin from the supply. The pin also biases M1's gate and sits about 0.4 V below vdd (0.30 V at ss_cold and 1.62 V), which the source must allow. |
+| iref | bias input | Bias current of 100 uA, sourced into the pin from the supply. The pin also biases M1's gate and sits 0.30 V or more below vdd at 1.62 V (0.39 V at tt), which the source must allow (the note "Bias: replica of the cascode", section "Headroom"). |
 | test_pin | analog output | Test-mode readout at DC, pulled to vss in normal mode |
 | test_clk | digital input | Serial clock of the controller, rising-edge active |
 | test_data | digital input | Serial data, MSB first |
@@ -70,7 +70,9 @@ The logic inputs swing from vss to vdd. The bypass pin is asynchronous to test_c
 
 ## External parts
 
-The match was solved once by the sizing script at the typical corner, and the same values are used at every corner. Bondwires have a Q of 30 and the drain spiral a Q of 8 at 2.44 GHz. The two bonds of each pair run side by side at the 75 um pad pitch, and their coupling is the mutual inductance of two equal parallel straight filaments (F. W. Grover, "Inductance Calculations: Working Formulas and Tables", the section on parallel filaments of equal length). Bonds of different nets are not coupled in the fixture.
+The match was solved once by the sizing script at the typical corner, and the same values are used at every corner. Bondwires have a Q of 30 and the drain spiral a Q of 8 at 2.44 GHz. The two bonds of each pair run side by side at the 75 um pad pitch, and their coupling is the mutual inductance of two equal parallel straight filaments (F. W. Grover, "Inductance Calculations: Working Formulas and Tables", the section on parallel filaments of equal length).
+
+The rf_in bond has only pins that carry no RF current beside it (iref, test_pin, a test input or an unbonded pad), and the src pair sits beside the vdd pair, away from rf_in and from the vss bonds. A src, vdd or vss bond beside the rf_in bond, or a src bond beside a vss bond, fails the Rollett K or S11 row. The reason is the mutual inductance between the gate bond and a bond that carries M0's drain current, which puts a voltage into the gate loop and cancels part of the degeneration. An order that keeps these rules is, from one end: rf_out, vdd, vdd, src, src, a pin with no RF current, vss, vss, a pin with no RF current, rf_in, a pin with no RF current. The fixture couples only the bonds of one net, and its figures hold for such an order.
 
 | Part | Value | Placement |
 |---|---|---|
@@ -324,4 +326,4 @@ The core is drawn in Magic from the kit's device generators and measures 197.2 u
 - The PDK's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp never snaps back in simulation, and its share of a positive zap is not simulated. The RC-triggered clamp carries the discharge in every run.
 - The ESD diodes' series resistance is worked from the drawn geometry with the PDK's well sheet figures (the note "Series resistance of the ESD diodes"). It replaces the models' own fixed body network in the ESD devices only, and it leaves out conductivity modulation and the PMOS's vertical bipolar, so the pad voltages are an upper bound. The mux and detector devices on the pins keep the models' network.
 - No gate-oxide breakdown figure of the PDK's 1.8 V devices was found, so the HBM gate figures are printed without a limit. At 2 kV the rf_in pad's own drop reaches M0's gate (90 V at worst by the working above), and a pad that holds it within a few volts needs about twice the pad capacitance that the input match absorbs today. The bypass path's DC blocks carry the RF pins' zaps onto its series switches (55 V at worst), until junction diodes to vdd hold the path's nodes.
-- Only the bonds of one net are coupled in the fixture. The coupling between bonds of different nets (the gate bond beside a source bond, vdd beside vss) is not modelled until the pad order is fixed.
+- The fixture couples only the bonds of one net, and its figures hold for the bond order of the section "External parts". The orders that section rules out fail the Rollett K or S11 row.
