@@ -346,7 +346,7 @@ Review of the review repairs
      - ``.ci/run`` took 25 min 30 s on 8 cores, set by the soa bench's two 120 ns runs and the 16 detector mismatch samples.
      - major
      - The longest decks were shortened before the zaps went in (``doc/runs/deck_shortening.txt``), and each issue's last CI run rewrites the time record.
-     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the bypass issue's last ``.ci/run`` on a clean clone: ``make test`` took 1394 s (23.2 min) on 8 cores and the whole ``.ci/run`` 1397 s, spec 946 s and faults 350 s (a run of the commit before, without the last change to the model bench's table reading, took 1357 s). An earlier run of the same work, with the model's two modes in one bench and the testmode bench at a 0.5 ns step, took 2117 s on a machine shared with two other ngspice runs for most of its spec check, with faults at 779 s, because each fault runs its corners one at a time and the mirror faults ran the bypass fit as well; the model bench now runs one mode a bench (model and model_bypass), and ``doc/runs/deck_shortening.txt`` has the testmode cut. Before the bypass, the HBM check's last run took 1386 s (spec 830 s, faults 463 s).
+     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the last ``.ci/run`` on a clean clone, of the commit that names the bond order (documents only): ``make test`` took 2081 s (34.7 min) on 8 cores and the whole ``.ci/run`` 2086 s, spec 1523 s and faults 453 s, above the 25-minute aim. The bypass issue's last run of the same decks took 1394 s (spec 946 s, faults 350 s). No deck changed between the two runs. In the new one the five HBM benches took 1.0 to 1.2 times as long as in that run, and the other benches with summed times over a minute 1.25 to 2.23 times. The cause was not found, and the run was not repeated. An earlier run of the same work, with the model's two modes in one bench and the testmode bench at a 0.5 ns step, took 2117 s on a machine shared with two other ngspice runs for most of its spec check, with faults at 779 s, because each fault runs its corners one at a time and the mirror faults ran the bypass fit as well; the model bench now runs one mode a bench (model and model_bypass), and ``doc/runs/deck_shortening.txt`` has the testmode cut. Before the bypass, the HBM check's last run took 1386 s (spec 830 s, faults 463 s).
    * - Q2
      - D5 and ``signoff/pending`` gave different IIP3 figures for the strapped-dummy fault.
      - minor
