@@ -72,7 +72,7 @@ The logic inputs swing from vss to vdd. The bypass pin is asynchronous to test_c
 
 The match was solved once by the sizing script at the typical corner, and the same values are used at every corner. Bondwires have a Q of 30 and the drain spiral a Q of 8 at 2.44 GHz. The two bonds of each pair run side by side at the 75 um pad pitch, and their coupling is the mutual inductance of two equal parallel straight filaments (F. W. Grover, "Inductance Calculations: Working Formulas and Tables", the section on parallel filaments of equal length).
 
-The rf_in bond has only pins that carry no RF current beside it (iref, test_pin, a test input or an unbonded pad), and the src pair sits beside the vdd pair, away from rf_in and from the vss bonds. A src, vdd or vss bond beside the rf_in bond, or a src bond beside a vss bond, fails the Rollett K or S11 row. The reason is the mutual inductance between the gate bond and a bond that carries M0's drain current, which puts a voltage into the gate loop and cancels part of the degeneration. An order that keeps these rules is, from one end: rf_out, vdd, vdd, src, src, a pin with no RF current, vss, vss, a pin with no RF current, rf_in, a pin with no RF current. The fixture couples only the bonds of one net, and its figures hold for such an order.
+The rf_in bond has only pins that carry no RF current beside it (iref, test_pin, a test input or an unbonded pad), and the src pair sits beside the vdd pair, away from rf_in and from the vss bonds. A src, vdd or vss bond beside the rf_in bond, or a src bond beside a vss bond, fails the Rollett K or S11 row. The reason is the mutual inductance between the gate bond and a bond that carries M0's drain current, which puts a voltage into the gate loop and cancels part of the degeneration. An order that keeps these rules is, from one end: rf_out, vdd, vdd, src, src, a pin with no RF current, vss, vss, a pin with no RF current, rf_in, a pin with no RF current.
 
 | Part | Value | Placement |
 |---|---|---|
