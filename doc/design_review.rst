@@ -196,9 +196,9 @@ Findings of the review of the first landing
      - The bench prints the phase change between the levels in millidegrees, because ngspice's echo keeps six digits.
      - ``doc/runs/g3_phase.txt`` (-21.7 to -88.5 millidegrees).
    * - V11
-     - The documents left the bond order open. A src, vdd or vss bond beside rf_in, or src beside vss, fails the Rollett K or S11 row.
+     - The documents gave a rule of neighbouring bonds, which orders that fail the Rollett K or S11 row keep: the gate bond couples to bonds several pads away.
      - major
-     - The datasheet and README name the order.
+     - The datasheet and README prescribe one order.
      - Reading.
 
 Findings of the review of the drawn core

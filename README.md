@@ -53,7 +53,7 @@ The test mode is a 4-bit word sent MSB first on four rising test_clk edges with 
 | RF source and load | 50 ohm, through the external match and DC blocks |
 | test_clk period | 20 ns or longer |
 | Tester load on test_pin | 5 pF in parallel with 1 Mohm |
-| Bond pairs | src, vdd and vss each on two neighbouring bonds at a 75 um pad pitch, coupled with k of 0.41 (src, 0.71 mm) and 0.47 (supplies, 1 mm). The rf_in bond has only pins that carry no RF current beside it (iref, test_pin, a test input or an unbonded pad), and the src pair sits beside the vdd pair, away from rf_in and from the vss bonds. A src, vdd or vss bond beside the rf_in bond, or a src bond beside a vss bond, fails the Rollett K or S11 row |
+| Bond pairs | src, vdd and vss each on two neighbouring bonds at a 75 um pad pitch, coupled with k of 0.41 (src, 0.71 mm) and 0.47 (supplies, 1 mm). The bonds are placed in the order of the datasheet's section "External parts". Another order can fail the Rollett K or S11 row, even with only pins that carry no RF current beside rf_in |
 | Highest input in normal mode | -10 dBm, for the device-voltage row |
 
 The bond coupling is the mutual inductance of two equal parallel straight filaments (F. W. Grover, "Inductance Calculations: Working Formulas and Tables", the section on parallel filaments of equal length). The sizing script sizes with it, and the fixture carries it as K lines. The external parts and the electrical characteristics over the five corners are in `doc/datasheet.md`.
@@ -151,7 +151,7 @@ These are from `signoff run signoff/kagrel_core.toml` of the same `make test`, w
 - The noise figure leaves out ESD substrate coupling, which extraction does not model.
 - M0's gate resistance (1.72 ohm for 90 fingers of 3 um fed from both ends) is absent from the kit's models and from a capacitance-only extraction. It stands as a resistor in the package fixture ahead of the core's gate port, so it also carries Cex's current, which overstates its noise. `make gate-noise` puts its share of NF at 0.28 dB at tt on the schematic core. In the drawing each finger is contacted at one end and reaches the other end's contact through the poly bar that joins the fingers, which the 1.72 ohm does not count.
 - The PDK's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp's share of a positive zap is not simulated, and the ESD diodes' series resistance is worked from the drawing by sheet resistance, which leaves out conductivity modulation, so the HBM pad voltages are an upper bound.
-- The fixture couples only the bonds of one net (the source pair and each supply pair), and its figures hold for the bond order in the operating conditions. The orders that row rules out fail the Rollett K or S11 row.
+- The fixture couples only the bonds of one net (the source pair and each supply pair), so its figures leave out the gate bond's coupling to the other bonds, which moves S11 and K with the bond order.
 - The sizing script centres the match with the extracted wiring but with M0 and M1 as single nf = 90 instances. The extraction splits them into fingers, which the kit's models give about 8% less gm, so the S11 dip sits near 2.40 GHz at tt. With the tap matched, the tank's loaded Q is low, so S21 is nearly flat and falls by about 0.6 dB from its peak near 2.35 GHz to 2.48 GHz at tt (`doc/runs/curves_sparam.txt`).
 
 ## Commands

@@ -72,7 +72,7 @@ The logic inputs swing from vss to vdd. The bypass pin is asynchronous to test_c
 
 The match was solved once by the sizing script at the typical corner, and the same values are used at every corner. Bondwires have a Q of 30 and the drain spiral a Q of 8 at 2.44 GHz. The two bonds of each pair run side by side at the 75 um pad pitch, and their coupling is the mutual inductance of two equal parallel straight filaments (F. W. Grover, "Inductance Calculations: Working Formulas and Tables", the section on parallel filaments of equal length).
 
-The rf_in bond has only pins that carry no RF current beside it (iref, test_pin, a test input or an unbonded pad), and the src pair sits beside the vdd pair, away from rf_in and from the vss bonds. A src, vdd or vss bond beside the rf_in bond, or a src bond beside a vss bond, fails the Rollett K or S11 row. The reason is the mutual inductance between the gate bond and a bond that carries M0's drain current, which puts a voltage into the gate loop and cancels part of the degeneration. An order that keeps these rules is, from one end: rf_out, vdd, vdd, src, src, a pin with no RF current, vss, vss, a pin with no RF current, rf_in, a pin with no RF current.
+The bonds are placed in this order, from one end: rf_out, vdd, vdd, src, src, a pin with no RF current, vss, vss, a pin with no RF current, rf_in, a pin with no RF current, with the other pins beyond either end. The gate bond couples to bonds several pads away, and a bond that carries M0's drain current (src or vdd) puts a voltage into the gate loop that cancels part of the degeneration. The vss pair between rf_in and the src pair offsets part of it. Another order can fail the Rollett K or S11 row, even with only pins that carry no RF current beside rf_in.
 
 | Part | Value | Placement |
 |---|---|---|
@@ -326,4 +326,4 @@ The core is drawn in Magic from the kit's device generators and measures 197.2 u
 - The PDK's nfet_01v8 has no parasitic bipolar, so the grounded-gate clamp never snaps back in simulation, and its share of a positive zap is not simulated. The RC-triggered clamp carries the discharge in every run.
 - The ESD diodes' series resistance is worked from the drawn geometry with the PDK's well sheet figures (the note "Series resistance of the ESD diodes"). It replaces the models' own fixed body network in the ESD devices only, and it leaves out conductivity modulation and the PMOS's vertical bipolar, so the pad voltages are an upper bound. The mux and detector devices on the pins keep the models' network.
 - No gate-oxide breakdown figure of the PDK's 1.8 V devices was found, so the HBM gate figures are printed without a limit. At 2 kV the rf_in pad's own drop reaches M0's gate (90 V at worst by the working above), and a pad that holds it within a few volts needs about twice the pad capacitance that the input match absorbs today. The bypass path's DC blocks carry the RF pins' zaps onto its series switches (55 V at worst), until junction diodes to vdd hold the path's nodes.
-- The fixture couples only the bonds of one net, and its figures hold for the bond order of the section "External parts". The orders that section rules out fail the Rollett K or S11 row.
+- The fixture couples only the bonds of one net, so its figures leave out the gate bond's coupling to the other bonds, which moves S11 and K with the bond order.
