@@ -346,7 +346,7 @@ Review of the review repairs
      - ``.ci/run`` took 25 min 30 s on 8 cores, set by the soa bench's two 120 ns runs and the 16 detector mismatch samples.
      - major
      - The longest decks were shortened before the zaps went in (``doc/runs/deck_shortening.txt``), and each issue's last CI run rewrites the time record.
-     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the last ``.ci/run`` on a clean clone, of the bond-order issue's last commit: ``make test`` took 1339 s (22.3 min) on 8 cores and the whole ``.ci/run`` 1341 s, with 129 min of user CPU by bash's time, spec 831 s and faults 411 s. An earlier run of the same decks, on the issue's first commit, took 2086 s with 217 min of user CPU (spec 1523 s, faults 453 s), so the host itself was slower in that run. An earlier run of the same work, with the model's two modes in one bench and the testmode bench at a 0.5 ns step, took 2117 s on a machine shared with two other ngspice runs for most of its spec check, with faults at 779 s, because each fault runs its corners one at a time and the mirror faults ran the bypass fit as well; the model bench now runs one mode a bench (model and model_bypass), and ``doc/runs/deck_shortening.txt`` has the testmode cut. Before the bypass, the HBM check's last run took 1386 s (spec 830 s, faults 463 s).
+     - ``doc/runs/ci_time.txt``, written by ``make ci-time`` from the last ``.ci/run`` on a clean clone, of the commit that prescribes the bond order: ``make test`` took 3018 s (50.3 min) on 8 cores and the whole ``.ci/run`` 3022 s, with 284 min of user CPU by bash's time, spec 1906 s and faults 1001 s. That is above the 25-minute aim with no deck changed since the run before it, of the same decks, which took 1341 s with 129 min of user CPU (spec 831 s, faults 411 s): every bench ran 2.3 to 2.7 times longer, so the host itself was slower in this run, as in an earlier run of the same decks that took 2086 s with 217 min of user CPU. An earlier run, with the model's two modes in one bench and the testmode bench at a 0.5 ns step, took 2117 s on a machine shared with two other ngspice runs, with faults at 779 s, because each fault runs its corners one at a time; the model bench now runs one mode a bench (model and model_bypass), and ``doc/runs/deck_shortening.txt`` has the testmode cut. Before the bypass, the HBM check's last run took 1386 s (spec 830 s, faults 463 s).
    * - Q2
      - D5 and ``signoff/pending`` gave different IIP3 figures for the strapped-dummy fault.
      - minor
