@@ -65,5 +65,5 @@ The resized values bring S21 back to within 0.03 dB of the uncoupled figures at 
 ## Open points
 
 - Rollett K falls by about 0.25 with the resized values on the schematic. We have not yet found at which frequency, or whether the extracted core shows the same.
-- Bonds of different nets also couple. The fixture couples only the bonds of one net, so its figures leave out the gate bond's coupling to the other bonds, which moves S11 and K with the bond order. The datasheet's section "External parts" prescribes the order.
+- The fixture couples only the bonds of one net, so its figures leave out the gate bond's coupling to the other bonds, which moves S11 and K with the bond order. The datasheet's section "External parts" prescribes the order.
 - The equal-current sum is exact for two bonds. With three, the middle bond carries a little less current than the outer two, and the fixture would need a third source bond and its K lines.
